@@ -8,6 +8,14 @@ Gazrel int1_step: integrator 1 settling against the ideal charge transfer
 .csparam dref = {vrefp-vrefn}
 .option num_threads=1
 
+* neighbouring blocks as schematics
+* A configuration that lists them as cells drops these copies, so the drawn integrator 1 is
+* simulated with the same neighbours in either configuration.
+.include spice/bias.sp
+.include spice/clkgen.sp
+.include spice/dacdrv.sp
+.include spice/int2.sp
+
 * supply and bias
 vdd_src vdd 0 {vdd}
 ibias_src vdd ibias {ibias}
@@ -73,7 +81,7 @@ cinn vinn 0 5p
 
 * DAC drivers and device under test
 xdac sel0 sel1 sel2 sel3 sel4 sel5 sel6 p2 p2b selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 vdd 0 dacdrv
-xi vinp vinn vrefp vrefn vcm vcmi ib1 y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb vdd 0 int1
+xi vinp vinn vrefp vrefn vcm vcmi ib1 y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb y1p y1n cmfb1 cmfb1 vdd 0 int1
 
 * integrator 2 held in reset, so that the fixed DAC codes cannot rail OTA2
 * Its sampling capacitors still load y1 in phase 1 as in the modulator.

@@ -1,13 +1,10 @@
 * Integrator 1
 
 .include spice/ota1.sp
+.include spice/cmfb.sp
 
-.subckt int1 vinp vinn vrefp vrefn vcm vcmi ib y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb vdd vss
-xcore vinp vinn vrefp vrefn vcm vcmi ib y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb y1p y1n cmfb cmfb vdd vss int1_core
-.ends int1
-
-* The loop bench opens the OTA outputs (oap, oan) and the CMFB line (cmd to cmg) through these ports.
-.subckt int1_core vinp vinn vrefp vrefn vcm vcmi ib y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb oap oan cmd cmg vdd vss
+* The top joins oap to y1p, oan to y1n and cmd to cmg. The loop benches open them for the probes.
+.subckt int1 vinp vinn vrefp vrefn vcm vcmi ib y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb oap oan cmd cmg vdd vss
 
 * amplifier and common-mode feedback
 xota sumn sump oap oan cmg vbcm ib vdd vss ota1
@@ -157,4 +154,4 @@ cw_p2b p2b vss 20f ; estimated wire load
 cw_p2e p2e vss 20f ; estimated wire load
 cw_p2eb p2eb vss 20f ; estimated wire load
 
-.ends int1_core
+.ends int1

@@ -1,6 +1,7 @@
 * Integrator 2
 
 .include spice/ota2.sp
+.include spice/cmfb.sp
 
 .subckt int2 y1p y1n vrefp vrefn vcm vcmi ib y2p y2n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb vdd vss
 xcore y1p y1n vrefp vrefn vcm vcmi ib y2p y2n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb y2p y2n cmfb cmfb vdd vss int2_core
