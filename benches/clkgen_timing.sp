@@ -1,15 +1,19 @@
 Gazrel clkgen_timing: phase generator on its estimated loads
 
 .param tper = 15.625n
+.param duty = 0.5
 .csparam tper = {tper}
+.csparam duty = {duty}
 .csparam vhigh = {vdd}
 
 * supply
 vdd_src vdd 0 {vdd}
 
-* clock through 50 ohm with 100 ps edges, reset released after one cycle
-vclk_src clk_s 0 pulse(0 {vdd} {tper/2} 100p 100p {tper/2-100p} {tper})
+* clock through 50 ohm with 100 ps edges, high for the duty share of the period
+vclk_src clk_s 0 pulse(0 {vdd} {tper/2} 100p 100p {duty*tper-100p} {tper})
 rclk clk_s clk 50
+
+* reset released after one cycle
 vrst_src rst_s 0 pwl(0 0 {tper} 0 {tper+100p} {vdd})
 rrst rst_s rstb 50
 
@@ -81,7 +85,7 @@ let high = 0.9*vhigh
 
 * clk rises at t2 (p1 ends, p2 starts) and falls at t1 (p2 ends, p1 starts)
 let t2 = 3.5*tper - 1n
-let t1 = 4*tper - 1n
+let t1 = (3.5 + duty)*tper - 1n
 
 * phase edges at half the supply
 meas tran p1_off when v(p1)=$&half fall=1 td=$&t2
@@ -127,6 +131,11 @@ let early_rise_ps = 1e12*min(min(p1e_on - p1_on, p1eb_on - p1b_on), min(p2e_on -
 * integration window
 let p2_width_ns = 1e9*(p2_off - p2_on)
 let window_ns = 1e9*(min(min(p2e_off, p2eb_off), dac_off) - max(max(p2e_on, p2eb_on), dac_on))
+
+* sampling window of phase 1, from the later of p1 and p1e on to the earlier of p1e off
+meas tran p1e_next_off when v(p1e)=$&half fall=1 td=$&t1
+meas tran p1eb_next_off when v(p1eb)=$&half rise=1 td=$&t1
+let sample_window_ns = 1e9*(min(p1e_next_off, p1eb_next_off) - max(max(p1_on, p1b_on), max(p1e_on, p1eb_on)))
 
 * comparator clock order
 let cmp_after_dac_ps = 1e12*(cmp_on - dac_off)
@@ -175,6 +184,7 @@ echo "early_rise_ps = $&early_rise_ps"
 echo "edge_max_ps = $&edge_max_ps"
 echo "p2_width_ns = $&p2_width_ns"
 echo "window_ns = $&window_ns"
+echo "sample_window_ns = $&sample_window_ns"
 echo "cmp_after_dac_ps = $&cmp_after_dac_ps"
 echo "cmp_before_p2_ps = $&cmp_before_p2_ps"
 echo "cmp_cover_ps = $&cmp_cover_ps"
