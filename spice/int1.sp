@@ -2,13 +2,14 @@
 
 .include spice/ota1.sp
 .include spice/cmfb.sp
+.include spice/bootstrap.sp
 
 * The top joins oap to y1p, oan to y1n and cmd to cmg. The loop benches open them for the probes.
 .subckt int1 vinp vinn vrefp vrefn vcm vcmi ib y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb oap oan cmd cmg vdd vss
 
 * amplifier and common-mode feedback
 xota sumn sump oap oan cmg vbcm ib vdd vss ota1
-xcmfb y1p y1n vcm vbcm cmd p1 p1b p2 p2b vdd vss cmfb
+xcmfb y1p y1n vcm vbcm cmd p1 p1b p2 p2b vdd vss cmfb cs=30f cc=15f
 
 * reset inverter
 xrst_n rst rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ; four reset gates
@@ -50,34 +51,28 @@ xtc_p topp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ; opens first, 7 units to vcmi
 xts_p topp p2e sump vss sg13_lv_nmos w=4u l=0.13u ; 7 units, about 250 ohm at 0.3 V
 
 * bottom-plate switches, P side
-xinp0_n botp0 p1 vinp vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinp0_p botp0 p1b vinp vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpp0 botp0 selpb0 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnp0 botp0 seln0 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinp1_n botp1 p1 vinp vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinp1_p botp1 p1b vinp vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpp1 botp1 selpb1 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnp1 botp1 seln1 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinp2_n botp2 p1 vinp vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinp2_p botp2 p1b vinp vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpp2 botp2 selpb2 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnp2 botp2 seln2 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinp3_n botp3 p1 vinp vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinp3_p botp3 p1b vinp vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpp3 botp3 selpb3 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnp3 botp3 seln3 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinp4_n botp4 p1 vinp vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinp4_p botp4 p1b vinp vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpp4 botp4 selpb4 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnp4 botp4 seln4 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinp5_n botp5 p1 vinp vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinp5_p botp5 p1b vinp vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpp5 botp5 selpb5 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnp5 botp5 seln5 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinp6_n botp6 p1 vinp vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinp6_p botp6 p1b vinp vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpp6 botp6 selpb6 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnp6 botp6 seln6 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
+xbs_p vinp ginp p1 p1b vdd vss bootstrap
+xinp0 botp0 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpp0 botp0 selpb0 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnp0 botp0 seln0 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinp1 botp1 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpp1 botp1 selpb1 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnp1 botp1 seln1 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinp2 botp2 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpp2 botp2 selpb2 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnp2 botp2 seln2 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinp3 botp3 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpp3 botp3 selpb3 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnp3 botp3 seln3 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinp4 botp4 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpp4 botp4 selpb4 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnp4 botp4 seln4 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinp5 botp5 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpp5 botp5 selpb5 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnp5 botp5 seln5 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinp6 botp6 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpp6 botp6 selpb6 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnp6 botp6 seln6 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
 
 * integrating capacitors, N side
 xcin0 sumn y1n cap_cmim w=7.02u l=7.02u ; 75 fF unit, top plate on the summing node
@@ -109,34 +104,28 @@ xtc_n topn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ; opens first, 7 units to vcmi
 xts_n topn p2e sumn vss sg13_lv_nmos w=4u l=0.13u ; 7 units, about 250 ohm at 0.3 V
 
 * bottom-plate switches, N side
-xinn0_n botn0 p1 vinn vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinn0_p botn0 p1b vinn vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpn0 botn0 selnb0 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnn0 botn0 selp0 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinn1_n botn1 p1 vinn vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinn1_p botn1 p1b vinn vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpn1 botn1 selnb1 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnn1 botn1 selp1 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinn2_n botn2 p1 vinn vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinn2_p botn2 p1b vinn vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpn2 botn2 selnb2 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnn2 botn2 selp2 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinn3_n botn3 p1 vinn vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinn3_p botn3 p1b vinn vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpn3 botn3 selnb3 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnn3 botn3 selp3 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinn4_n botn4 p1 vinn vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinn4_p botn4 p1b vinn vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpn4 botn4 selnb4 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnn4 botn4 selp4 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinn5_n botn5 p1 vinn vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinn5_p botn5 p1b vinn vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpn5 botn5 selnb5 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnn5 botn5 selp5 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
-xinn6_n botn6 p1 vinn vss sg13_lv_nmos w=1u l=0.13u ; input gate, mid-rail needs both devices
-xinn6_p botn6 p1b vinn vdd sg13_lv_pmos w=2u l=0.13u ; input gate, mid-rail needs both devices
-xrpn6 botn6 selnb6 vrefp vdd sg13_lv_pmos w=2u l=0.13u ; vrefp at 0.775 V, about 1.5 kohm
-xrnn6 botn6 selp6 vrefn vss sg13_lv_nmos w=1u l=0.13u ; vrefn at 0.425 V, about 1 kohm
+xbs_n vinn ginn p1 p1b vdd vss bootstrap
+xinn0 botn0 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpn0 botn0 selnb0 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnn0 botn0 selp0 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinn1 botn1 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpn1 botn1 selnb1 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnn1 botn1 selp1 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinn2 botn2 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpn2 botn2 selnb2 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnn2 botn2 selp2 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinn3 botn3 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpn3 botn3 selnb3 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnn3 botn3 selp3 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinn4 botn4 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpn4 botn4 selnb4 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnn4 botn4 selp4 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinn5 botn5 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpn5 botn5 selnb5 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnn5 botn5 selp5 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xinn6 botn6 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
+xrpn6 botn6 selnb6 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
+xrnn6 botn6 selp6 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
 
 * estimated wire loads
 cw_sump sump vss 10f ; estimated wire load
@@ -153,5 +142,7 @@ cw_p2 p2 vss 20f ; estimated wire load
 cw_p2b p2b vss 20f ; estimated wire load
 cw_p2e p2e vss 20f ; estimated wire load
 cw_p2eb p2eb vss 20f ; estimated wire load
+cw_ginp ginp vss 10f ; estimated wire load
+cw_ginn ginn vss 10f ; estimated wire load
 
 .ends int1

@@ -6,9 +6,10 @@
 xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; terminates the 10 uA line, 1.25 uA a square for every mirror
 
 * PMOS cascode bias
-* The wide diode puts src_p and src_n near 0.9 V, so the top pair keeps 0.12 V of margin at 0.77 V out.
+* The diode leaves the sources about 0.2 V of drain voltage at every corner, so the cascodes keep
+* their margin at 0.77 V out at ss_hot.
 xbp_n vbpc vbcm vss vss sg13_lv_nmos w=7.35u l=1u ng=2 ; 10.6 uA, two fingers of the sinks
-xbp_d vbpc vbpc vdd vdd sg13_lv_pmos w=0.45u l=0.3u ; sets vbpc near 0.4 V
+xbp_d vbpc vbpc vdd vdd sg13_lv_pmos w=0.9u l=0.3u ; sets vbpc near 0.5 V, 0.38 V at ss_hot
 
 * replica of a sink slice
 * Two fingers of the sinks at their own drain voltage, so vbcm lands within 1 mV of the gate
@@ -22,8 +23,8 @@ xrp_s rp_m vbcm vss vss sg13_lv_nmos w=7.35u l=1u ng=2 ; 1/19 of the sinks
 
 * input pair
 xtail tail ib vdd vdd sg13_lv_pmos w=160u l=1u ng=32 ; 200 uA
-xinp foldn inp tail tail sg13_lv_pmos w=64u l=0.35u ng=8 ; 1.4 mS in moderate inversion
-xinn foldp inn tail tail sg13_lv_pmos w=64u l=0.35u ng=8 ; 1.4 mS in moderate inversion
+xinp foldn inp tail tail sg13_lv_pmos w=80u l=0.13u ng=8 ; 1.6 mS at ss_hot, small gate load on the summing node
+xinn foldp inn tail tail sg13_lv_pmos w=80u l=0.13u ng=8 ; 1.6 mS at ss_hot, small gate load on the summing node
 
 * folding sinks
 * Only a third of each sink is under CMFB control, so the gate load on the cmfb line stays
