@@ -19,10 +19,12 @@ xs1_nn cc_nt p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ; transmission gate, vcm sit
 xs1_np cc_nt p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ; transmission gate, vcm sits mid-rail
 xs2_p cc_pb p1 vbcm vss sg13_lv_nmos w=0.5u l=0.13u ; vbcm near 0.5 V passes on NMOS
 xs2_n cc_nb p1 vbcm vss sg13_lv_nmos w=0.5u l=0.13u ; vbcm near 0.5 V passes on NMOS
-* Half-size dummies take up the channel charge of xs2 when phase 1 ends. With the 15 fF
-* capacitors of integrator 1 that charge alone moves the output common mode by about 7 mV.
-xd2_p cc_pb p1b cc_pb vss sg13_lv_nmos w=0.25u l=0.13u
-xd2_n cc_nb p1b cc_nb vss sg13_lv_nmos w=0.25u l=0.13u
+* Dummies take up part of the channel charge of xs2 when phase 1 ends. With the 15 fF
+* capacitors of integrator 1 that charge moves its output common mode up by 5 mV to 17 mV
+* over the corners, and half-size dummies overshoot by as much at ss_cold. The smallest width
+* leaves every corner of integrator 1 within 10 mV.
+xd2_p cc_pb p1b cc_pb vss sg13_lv_nmos w=0.15u l=0.13u
+xd2_n cc_nb p1b cc_nb vss sg13_lv_nmos w=0.15u l=0.13u
 
 * share with the sense capacitors in phase 2
 xs3_pn cc_pt p2 outp vss sg13_lv_nmos w=0.5u l=0.13u ; transmission gate, full output swing
