@@ -33,8 +33,5 @@ xs3_nn cc_nt p2 outn vss sg13_lv_nmos w=0.5u l=0.13u ; transmission gate, full o
 xs3_np cc_nt p2b outn vdd sg13_lv_pmos w=1u l=0.13u ; transmission gate, full output swing
 xs4_p cc_pb p2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ; cmfb near 0.5 V passes on NMOS
 xs4_n cc_nb p2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ; cmfb near 0.5 V passes on NMOS
-* The dummy takes up the channel charge that both xs4 switches leave on the line when phase 2
-* ends. Without it the output common mode of integrator 1 sits 15 mV high in phase 1 at ff_cold.
-xd4 cmfb p2b cmfb vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends cmfb

@@ -11,6 +11,12 @@
 xota sumn sump oap oan cmg vbcm ib vdd vss ota1
 xcmfb y1p y1n vcm vbcm cmd p1 p1b p2 p2b vdd vss cmfb cs=30f cc=15f
 
+* CMFB line dummy
+* It takes up the channel charge that both line switches of the CMFB leave on cmd when phase 2
+* ends. Without it the output common mode sits 15 mV high in phase 1 at ff_cold. Integrator 2
+* needs no such dummy, so it is placed here and not in the CMFB.
+xcmfb_dummy cmd p2b cmd vss sg13_lv_nmos w=0.5u l=0.13u
+
 * reset inverter
 xrst_n rst rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ; four reset gates
 xrst_p rst rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ; four reset gates
