@@ -20,7 +20,7 @@ xcm_pd cm_pg cm_pg vdd vdd sg13_lv_pmos w=1u l=0.5u ; PMOS diode for the source
 xcm_ps cm_g cm_pg vdd vdd sg13_lv_pmos w=1u l=0.5u ; 10 uA into the replica and the resistor
 xcm_rd cm_g cm_g cm_r vss sg13_lv_nmos w=10u l=1u ng=2 ; replica of the follower
 xcm_r cm_r vss vss rppd w=0.5u l=53.5u ; 28 kohm
-xcm_f vdd cm_g vcmi vss sg13_lv_nmos w=10u l=1u ng=2 ; follower, about 3 kohm out
+xcm_f vdd cm_g vcmi vss sg13_lv_nmos w=10u l=1u ng=2 ; follower, about 4 kohm out
 xcm_s vcmi ibias vss vss sg13_lv_nmos w=2u l=1u ; 10 uA follower load
 xcm_c vcmi vss cap_cmim w=26u l=26u ; 1 pF, takes the top-plate charge of both integrators
 

@@ -1,0 +1,208 @@
+Integrator 1 at the four corners
+================================
+
+Integrator 1 now meets ``int1_residual``, ``ota1_pm``, ``ota1_hold_pm``, ``ota1_cm_pm`` and
+``ota1_cm_hold_pm`` at the four corners of the specification. This note gives the changes that
+got it there, the figures, and what is still open. The failures that started this work are in
+``int1_step_slow_corners.rst`` and ``int1_loop_bench.rst``.
+
+Results
+-------
+
+The figures of the table come from ``signoff sim signoff/gazrel.toml BENCH --corner CORNER
+--out DIR`` on the schematic, with the files of this change. Margins are in degrees, errors in
+mV. The other figures of this note come from copies of the same decks run by hand with more
+nodes saved, or from scratch decks, as each section says.
+
+The table lists run ``/tmp/b/r4`` (``int1_step`` and ``int1_loop`` at each corner). The CMFB line
+dummy moved from ``spice/cmfb.sp`` into ``spice/int1.sp`` after that run, which leaves the netlist
+of integrator 1 the same, and a rerun of ``int1_loop`` at ff_cold gave the same figures.
+
+=========  ========  =====  =======  =====  ========  ========  ======  =======
+corner     residual  pm     hold_pm  cm_pm  cm_hold   hold ugf  cm_err  sum_err
+           (%)                                        (MHz)
+=========  ========  =====  =======  =====  ========  ========  ======  =======
+tt         0.116     91.8   71.6     90.7   102.3     724       3.8     7.5
+ss_cold    0.400     90.0   56.8     90.3   109.4     874       9.7     8.2
+ss_hot     0.317     98.2   66.5     92.6   109.5     655       3.0     8.1
+ff_cold    0.110     85.7   74.7     90.4   98.4      732       6.8     4.6
+=========  ========  =====  =======  =====  ========  ========  ======  =======
+
+The output common-mode error at ss_cold (9.7 mV) and the summing-node errors (up to 8.2 mV) are
+close to the bench's 10 mV check, and the phase 1 margin at ss_cold (56.8 degrees) is close to
+its 55-degree limit.
+
+Input switches at ss_cold
+-------------------------
+
+Cause. At 1.08 V and -20 C the transmission gates of the input switches (1 um NMOS and 2 um
+PMOS) are near threshold at the 0.6 V input common mode, so the bottom plates ended phase 1
+about 40 mV from the input and ``int1_residual`` read 8.5%.
+
+Fix. Each unit now samples through one 2 um NMOS whose gate comes from a bootstrap circuit
+(``spice/bootstrap.sp``), one circuit a side for the seven units. The circuit charges a 250 fF
+capacitor to vdd while p1 is low and puts it between the input and the gates while p1 is high,
+so the gate-source voltage is about 0.85 vdd at any input level. Each bootstrap has nine
+MOSFETs, and the two take the place of the fourteen PMOS halves of the gates. The
+block takes the capacitor as a parameter (``cboot``) and can drive the y1 sampling switches of
+integrator 2 or the CMFB switches in the same way.
+
+A scratch deck (not a bench of the project) drove one bootstrap and seven 2 um switches into
+75 fF each from an ideal 0.4 V, 0.6 V or 0.8 V input with 100 ps clock edges, and probed one
+switch with a 0.5 uA current at the end of phase 1.
+
+=========  ======  ===========  ==================  ==============
+corner     input   gate-source  Ron of one switch   Ron x Cs (ns)
+=========  ======  ===========  ==================  ==============
+ss_cold    0.4 V   0.89 V       840 ohm             0.063
+ss_cold    0.6 V   0.87 V       1025 ohm            0.077
+ss_cold    0.8 V   0.85 V       1269 ohm            0.095
+ff_cold    0.4 V   1.04 V       416 ohm             0.031
+ff_cold    0.8 V   0.99 V       522 ohm             0.039
+=========  ======  ===========  ==================  ==============
+
+The target is 0.15 ns over 0.4 V to 0.8 V at ss_cold.
+
+The device voltages were checked in ``int1_step`` at ff_cold (1.32 V) with every terminal of the
+P-side bootstrap saved, over cycles 3 to 32. In steady state no device sees more than vdd. At
+the edges of p1 the largest is 1.53 V, between the gate and the top plate of the top device
+(``xtop``, the same pair as gate to drain of ``xch_p``), for a few tens of picoseconds when p1
+rises and the bottom plate starts to follow the input before the gate has joined the top plate.
+The other devices stay under 1.36 V. Resizing the starter device (``xin_start``), the top device
+and the capacitor moved this peak only between 1.47 V and 1.60 V, because a weaker starter lets
+the capacitor pair drop below ground instead. Whether a 1.53 V peak of this length is within
+the rating of the lv devices has to be taken from the PDK documentation, which was not read
+here (its process specification is a PDF that no tool on this machine converts).
+
+Settling at ss_hot
+------------------
+
+Cause. With the nodes of ``int1_step`` saved at ss_hot, the summing-node error decayed with a
+time constant of 1.6 ns, against the 0.76 ns that the loop's 209 MHz crossing suggests. Three
+things added up. The DAC switches (2 um PMOS, 1 um NMOS) took about 2.5 ns to bring the bottom
+plates to the references. The CMFB capacitors (75 fF sense, 40 fF switched) were 115 fF of
+differential load on each output. The input pair (64 um at 0.35 um) gave 1.08 mS with about
+0.2 pF on each summing node, which held the feedback factor near 0.57. Four times faster
+boosters changed nothing (3.93% against 3.92%), and neither did an ideal vcmi.
+
+Fix. The changes below were made one at a time and measured at ss_hot, each on a copy of the
+``int1_step`` deck run by hand.
+
+==============================================================  ==================
+change                                                          int1_residual (%)
+==============================================================  ==================
+none (landed design)                                            3.93
+DAC switches three times as wide                                2.68
+and CMFB capacitors 30 fF sense, 15 fF switched                 1.81
+and input pair 40 um at 0.2 um                                  1.37
+and PMOS cascode bias diode 0.9 um (cascodes keep 0.11 V)       0.73
+and input pair 80 um at 0.13 um (1.6 mS at ss_hot)              0.24
+DAC switches twice as wide instead of three times               0.24
+==============================================================  ==================
+
+The wider PMOS cascode bias diode raises vbpc from 0.26 V to 0.38 V at ss_hot, so the current
+sources keep about 0.2 V and the cascodes keep their margin up to 0.77 V out. With every change
+of this note, the summing-node error of the up and down cases decays with 0.95 ns to 0.98 ns
+between 1.5 ns and 5 ns into the 6.8 ns window at ss_hot, and with 1.1 ns over its last
+2 ns. The window therefore holds 7.0 of the main time constants but only 6.1 of the last one,
+against the seven asked for. The figures come from ``int1_step`` at ss_hot with the summing
+nodes saved (a copy of the deck run by hand).
+
+Phase 1 margin
+--------------
+
+Cause. The faster input pair moved the phase 1 crossing to 880 MHz at tt, where the loop of the
+gain boosters and the fold node add their phase, and ``hold_pm_deg`` fell to 43 degrees.
+
+Fix. The boosters now run at 3.75 uA (10 um at 0.5 um, loads 3 um at 1 um) and the sinks at
+0.5 um (half the width), which lowers the fold node capacitance. The NMOS cascodes are 0.2 um
+long. Faster boosters made it worse (18 degrees at 40 uA).
+
+The margins below come from copies of the ``int1_loop`` deck at tt.
+
+======================================================  ==============
+change (tt)                                             hold_pm_deg
+======================================================  ==============
+input pair 80 um at 0.13 um, boosters 10 uA             42.8
+and sinks 0.5 um                                        53.6
+and boosters 5 uA                                       65.7
+and NMOS cascodes 0.2 um                                68.7
+======================================================  ==============
+
+At ss_cold 5 uA gave 54.2 degrees and 3.75 uA gives 56.5 degrees.
+
+vcmi
+----
+
+Cause. vcmi came from 10 uA into 30 kohm with 1 pF and no buffer, so the top-plate charge of
+both integrators moved it by tens of millivolts after reset, and it recovered with a time
+constant near 14 cycles.
+
+Fix. The 10 uA copy flows through a replica diode and 28 kohm, and an NMOS source follower at
+10 uA drives vcmi. A first version took the copy from OTA1's reference diode to save two
+MOSFETs, but the bias block then failed in benches without integrator 1 (vcmi at 0 V in the
+held operating point of ``int2_loop``). The follower's own 4 kohm and the 1 pF give a time
+constant near 4 ns. The static vcmi from an operating point of the bias block with OTA1 is
+0.299 V at tt, 0.283 V at ss_cold, 0.300 V at ss_hot and 0.296 V at ff_cold, which leaves
+OTA1's tail 0.28 V of drain voltage at ss_cold. The bias block draws 60 uA with the bench current, against
+its 40 uA budget.
+
+The sampled vcmi still moves after reset. In ``int1_step`` at ss_hot (a copy of the deck run by
+hand with vcmi saved) vcmi at the end of phase 1 is 19 mV above its static value (0.300 V) in
+cycle 2, 41 mV below it in cycle 8, and recovers to within 10 mV only by cycle 20. The follower
+is not the cause, and neither was the 30 kohm before it. Integrator 1 leaves reset with its output common mode near 1.05 V, and the
+CMFB with its 15 fF switched capacitors brings it down with a time constant of about ten
+cycles. The summing nodes follow it through Ci, so the top plates draw up to 12 uA on average
+from vcmi, and the follower's output resistance in weak inversion (about 4 kohm) turns that
+into the droop. Tying the CMFB line to vbcm in reset brought the output down only to 0.85 V and
+the worst droop to 25 mV, so that change was not kept. The requirement that vcmi stays within
+10 mV from the first cycle after reset is not met, and the fix belongs to the reset of the
+output common mode.
+
+Output common mode
+------------------
+
+The replica that makes vbcm had a fixed diode at the drain of its sink. With the 0.5 um sinks it
+sat 15 mV from the gate that the sinks need at ss_cold and 12 mV at ss_hot. A copy of the
+booster now holds the replica drain at the fold node voltage, and an OTA1 operating point with
+an ideal common-mode servo puts the needed CMFB line within 1.5 mV to 3.6 mV of vbcm at every
+corner.
+
+The smaller CMFB capacitors make the channel charge of its switches count for more. Without
+dummies the output common mode sat 5 mV to 17 mV above vcm, depending on the corner. A dummy on
+the CMFB line (in ``spice/int1.sp``) takes up the charge of the line switches at the end of
+phase 2, and minimum-width dummies in ``spice/cmfb.sp`` take up part of the charge of the vbcm
+switches at the end of phase 1. Half-size dummies there moved every corner down by 16 mV to
+22 mV, which left ss_cold 16.6 mV low. The attempts at ss_cold are listed below.
+
+=================================================================  ============================
+dummies on the vbcm switches (ss_cold, line dummy in place)        cm_err_mv
+=================================================================  ============================
+half size, with PMOS dummies on the vcm gates as well              14.8
+half size, output transmission gates four times as wide            26.8
+half size, switched capacitors 30 fF                               10.2 (int1_residual 0.59%)
+none                                                               5.2 (tt 11.5, ff_cold 16.8)
+minimum width (kept)                                               9.7 (tt 3.8, ff_cold 6.8)
+=================================================================  ============================
+
+The charge depends on the corner, so the dummies balance it only to within a few millivolts. A
+gate that follows the signal for the CMFB switches, as for the input switches, would remove
+the cause.
+
+Integrator 2
+------------
+
+``spice/cmfb.sp`` and ``spice/bias.sp`` are shared with integrator 2.
+``signoff sim signoff/gazrel.toml int2_loop --corner tt --out /tmp/b/int2_tt3`` gives 92.1,
+77.4, 91.7 and 104.3 degrees, an output common-mode error of 4.0 mV and a summing-node error
+of 3.3 mV. Before this change it gave 92.2, 77.4, 91.8 and 104.3 degrees with 9.0 mV and
+5.0 mV (the same bench on the earlier files, run by hand). With the line dummy in the CMFB
+itself, or with half-size vbcm dummies, integrator 2 failed its 10 mV check at tt, which is why
+the line dummy sits in ``spice/int1.sp``.
+
+Device count
+------------
+
+Integrator 1 has 53 MOSFETs and two bootstraps of 9, the CMFB 14 in each integrator and the
+bias block 9. Against the landed design that is 12 MOSFETs more in the modulator: 5 in
+integrator 1 with its bootstraps, 2 in each CMFB and 3 in the bias block.
