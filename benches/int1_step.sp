@@ -3,7 +3,7 @@ Gazrel int1_step: integrator 1 settling against the ideal charge transfer
 .param tper = 15.625n
 .param ncyc = 32
 .csparam tper = {tper}
-.csparam tstop = {ncyc*tper+1n}
+.csparam tstop = {ncyc*tper+3n}
 .csparam vhigh = {vdd}
 .csparam dref = {vrefp-vrefn}
 .option num_threads=1
