@@ -21,12 +21,13 @@ rinn inn_s vinn 250
 cinn vinn 0 5p
 
 .save v(dout0) v(dout1) v(dout2) i(vdd_src)
-.tran 0.2n {tend}
+.tran 0.2n {tend} 0 {tmax}
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set xtrtol=7
 run
 
 * supply current over the averaged cycles

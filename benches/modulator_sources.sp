@@ -6,6 +6,12 @@
 .param trel = {tpower + 3*tper}
 .param tstrobe = {tper/2}
 
+* solver step limits
+* The largest step is set here because ngspice otherwise caps it at the .tran print step.
+* Every deck also sets xtrtol=7 before its run. ngspice lowers trtol from 7 to 1 for the whole
+* circuit as soon as an XSPICE device is present, which nearly doubles the time points.
+.param tmax = 1n
+
 * references through 10 ohm and 1 nH
 vrefp_src rp_s 0 {vrefp}
 rrefp rp_s rp_l 10

@@ -33,12 +33,13 @@ cinn vinn 0 5p
 .csparam c_watched = {watched}
 
 .save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-.tran 0.2n {tend} uic
+.tran 0.2n {tend} 0 {tmax} uic
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set xtrtol=7
 
 * run from each extreme
 foreach extreme 0 1

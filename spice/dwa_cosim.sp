@@ -8,22 +8,25 @@
 * For a plain ngspice run, substitute it by hand (sed "s|\$ROOT|$PWD|").
 
 * inputs at half the supply
-* The first gate's delay is part of the path delay below, so the bridges add only the minimum.
+* Every event time becomes an analog time point, so the delays are real gate delays, never a
+* picosecond apart. The input gate takes 0.1 ns and the core 0.35 ns of each path below.
 ain [%vd(clk vss) %vd(rst_n vss) %vd(thermo6 vss) %vd(thermo5 vss) %vd(thermo4 vss) %vd(thermo3 vss)
 + %vd(thermo2 vss) %vd(thermo1 vss) %vd(thermo0 vss)]
 + [d_clk d_rst_n d_thermo6 d_thermo5 d_thermo4 d_thermo3 d_thermo2 d_thermo1 d_thermo0] dwa_in
-.model dwa_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model dwa_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
-* zero-delay RTL
-* The first entry of each list is the most significant bit of the wrapper's vector.
+* RTL with the register delay
+* The first entry of each list is the most significant bit of the wrapper's vector. The core
+* delay and the input gate make up the clock-to-output of sg13g2_dfrbp_1 in the slow
+* sg13g2_stdcell library (1.08 V, 125 C) at 23 fF, so dout needs no further buffer.
 acore [d_clk d_rst_n d_thermo6 d_thermo5 d_thermo4 d_thermo3 d_thermo2 d_thermo1 d_thermo0]
-+ [z_sel6 z_sel5 z_sel4 z_sel3 z_sel2 z_sel1 z_sel0 z_dout2 z_dout1 z_dout0] dwa_logic
-.model dwa_logic d_cosim simulation="$ROOT/build/dwa_cosim.so" delay=1p
++ [z_sel6 z_sel5 z_sel4 z_sel3 z_sel2 z_sel1 z_sel0 d_dout2 d_dout1 d_dout0] dwa_logic
+.model dwa_logic d_cosim simulation="$ROOT/build/dwa_cosim.so" delay=0.35n
 
 * thermometer to sel
 * About nine gate levels (popcount, then the rotation) at 0.3 to 0.36 ns each, from the
-* xor2, nand2 and mux2 tables of the slow sg13g2_stdcell library (1.08 V, 125 C) at 23 fF.
-* A pointer change after the clock edge takes the same delay.
+* xor2, nand2 and mux2 tables of the same library at 23 fF, 3.0 ns in all with the input gate
+* and the core. A pointer change after the clock edge takes the same delay.
 asel0 z_sel0 d_sel0 dwa_path
 asel1 z_sel1 d_sel1 dwa_path
 asel2 z_sel2 d_sel2 dwa_path
@@ -31,14 +34,7 @@ asel3 z_sel3 d_sel3 dwa_path
 asel4 z_sel4 d_sel4 dwa_path
 asel5 z_sel5 d_sel5 dwa_path
 asel6 z_sel6 d_sel6 dwa_path
-.model dwa_path d_buffer rise_delay=3.0n fall_delay=3.0n input_load=1f
-
-* clock to dout
-* Clock-to-output of sg13g2_dfrbp_1 in the same library at 23 fF.
-adout0 z_dout0 d_dout0 dwa_register
-adout1 z_dout1 d_dout1 dwa_register
-adout2 z_dout2 d_dout2 dwa_register
-.model dwa_register d_buffer rise_delay=0.45n fall_delay=0.45n input_load=1f
+.model dwa_path d_buffer rise_delay=2.55n fall_delay=2.55n input_load=1f
 
 * outputs from 0 to the supply
 * Edges as the output transition of sg13g2_buf_2 into 23 fF in the slow library.
