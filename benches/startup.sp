@@ -21,7 +21,9 @@ cinn vinn 0 5p
 .param extreme = 0
 .ic v(xdut.xint1.cmfb)={extreme*vdd} v(xdut.xint2.cmfb)={extreme*vdd}
 
-.param watched = 64
+* Watch 8 cycles past the 32-cycle limit, so that a run that settles late is still told apart
+* from one that never settles.
+.param watched = 40
 * common mode at the end of each phase 2, where the CMFB refreshes
 * At the end of phase 1, y2 still carries the common-mode kick of the flash (see the comparator
 * kickback note), so that instant would judge the kickback and not the start-up.

@@ -3,7 +3,7 @@ import numpy as np
 
 from measure import MeasureError
 
-LEAST_CYCLES = 64
+LEAST_CYCLES = 40
 
 
 def settle_cycles(common_modes, target, window):

@@ -152,6 +152,14 @@ def test_settle_never_settled():
     assert startup.settle_cycles([drifting], 0.6, 0.02) == 65
 
 
+def test_settle_watches_forty_cycles():
+    settled = np.full(40, 0.6)
+    settled[32] = 0.65
+    assert startup.settle_cycles([settled], 0.6, 0.02) == 33
+    with pytest.raises(MeasureError):
+        startup.settle_cycles([np.full(39, 0.6)], 0.6, 0.02)
+
+
 def test_settle_refuses_short_or_ragged():
     with pytest.raises(MeasureError):
         startup.settle_cycles([np.full(32, 0.6)], 0.6, 0.02)
