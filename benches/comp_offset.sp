@@ -7,6 +7,7 @@ Gazrel comp_offset: trip point of one flash comparator driven by OTA2 in hold
 .csparam c_vcm = {vcm}
 
 .include spice/ota2.sp
+.include spice/cmfb.sp
 
 * supply and bias current
 vdd_src vdd 0 {vdd}
