@@ -18,8 +18,9 @@ cinn vinn 0 5p
 * CMFB lines at one extreme
 * Every node starts at 0 V. The CMFB line of each integrator starts at 0 V or at the supply,
 * because reset clears the integrators but never the CMFB capacitors.
+* Integrator 1 brings its CMFB line out to the top as cmfb1.
 .param extreme = 0
-.ic v(xdut.xint1.cmfb)={extreme*vdd} v(xdut.xint2.cmfb)={extreme*vdd}
+.ic v(xdut.cmfb1)={extreme*vdd} v(xdut.xint2.cmfb)={extreme*vdd}
 
 * Watch 8 cycles past the 32-cycle limit, so that a run that settles late is still told apart
 * from one that never settles.
