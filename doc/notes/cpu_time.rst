@@ -1,105 +1,132 @@
 CPU time of the whole modulator
 ===============================
 
-The whole modulator has 495 MOSFETs, against a budget of 400.
+A whole-modulator cycle at tt costs about 1.8 s of CPU with 467 MOSFETs, against a budget of
+1.3 s and 400 MOSFETs. Both budgets are still missed (see the device budget note for the rest of
+the device cut). The figures below are user times of one ngspice process with one thread, while
+other simulations shared the machine (load average 3 to 6), so times vary by about 20%. The
+Newton iteration count is the steadier guide, because nearly all the time goes into the PSP
+evaluations (40 s of 45 s in the first run below), at about 4.7 us per device and iteration.
 
-============  =========
-block         MOSFETs
-============  =========
-dacdrv        84
-int1          66 + 26 (OTA1) + 12 (CMFB)
-int2          66 + 26 (OTA2) + 12 (CMFB)
-clkgen        50
-comparator    7 x 21
-bias          6
-============  =========
-
-The sampling switches are transmission gates, because both y1 and the input sit mid-rail
-(56 devices in the two integrators), and the comparators carry an SR latch each.
-
-Timing of 20 cycles
--------------------
-
-The first timing ran the mod_dc deck of ``signoff sim`` for 20 cycles at tt with plain ngspice
-(``ngspice -b run.sp`` on the deck that signoff wrote), while other simulations shared the
-machine. The time is the user time of that process.
-
-==========================================  ======  ========  ========  ==========
-options                                     time s  accepted  rejected  iterations
-==========================================  ======  ========  ========  ==========
-reltol=1e-4 method=gear                     229     14690     5755      65135
-reltol=1e-3 method=gear                     126     7216      2684      not kept
-==========================================  ======  ========  ========  ==========
-
-The first row is 11.4 s and 734 accepted time points a cycle, three times the budget of 250.
-
-Options
+Devices
 -------
 
-An 8-cycle copy of the same deck compared solver options. Times vary by up to 20% with the load
-from other runs, so the iteration count is the better guide.
+============  =======  ==========================================================
+block         MOSFETs  note
+============  =======  ==========================================================
+int1          104      66 switches, 26 OTA1, 12 CMFB
+int2          104      66 switches, 26 OTA2, 12 CMFB
+comparator    7 x 19   set-reset latch with PMOS keepers only
+dacdrv        70       precharged gates, 10 devices an element
+clkgen        50
+bias          6
+total         467      counted in the netlists of ``signoff sim ... mod_dc``
+============  =======  ==========================================================
 
-==========================================  ======  ========  ========  ==========
-options                                     time s  accepted  rejected  iterations
-==========================================  ======  ========  ========  ==========
-reltol=1e-4 method=gear                     100.8   6082      2375      not kept
-reltol=1e-3 method=gear                     72.7    3013      1120      13697
-reltol=1e-3 method=trap                     54.4    2287      763       10337
-reltol=2e-3 method=gear                     57.3    2443      839       10920
-reltol=1e-3 method=gear chgtol=1e-13        50.9    1806      464       8979
-reltol=1e-3 method=gear chgtol=1e-13 klu    44.9    1769      455       8523
-==========================================  ======  ========  ========  ==========
+Solver settings of the modulator decks
+--------------------------------------
 
-The charge tolerance sets the step in most of the cycle, because the small gate charges of the
-PSP devices dominate the truncation error between edges. KLU solves the same iterations about
-20% faster. Trapezoidal integration would save another 20%, but SG13G2 runs stopped with
-"timestep too small" under it earlier, so gear stays.
+Every modulator deck (mod_dc, mod_overload, mod_sine, startup) runs with the configuration's
+``reltol=1e-3 method=gear klu rshunt=1e12 itl4=30`` and sets the following itself.
 
-With ``chgtol=1e-13`` a cycle costs 221 accepted and 57 rejected time points, within the budget
-of 250 accepted, and about 5.6 s, because every point takes about 4.8 Newton iterations at about
-11 us per device. The budget assumed one evaluation a point. That setting was dropped again (see
-below), and ``signoff/gazrel.toml`` uses ``reltol=1e-3 method=gear klu rshunt=1e12 itl4=30``,
-about 377 accepted time points and 7 s a cycle.
+- ``.tran 0.2n {tend} 0 {tmax}`` with ``tmax = 1n`` from ``benches/modulator_sources.sp``.
+  Without the fourth field, ngspice caps the step at the 0.2 ns print step, which forced at
+  least 45 points in the quiet parts of each cycle.
+- ``set xtrtol=7`` before ``run``. ngspice lowers the truncation-error factor trtol from its
+  default of 7 to 1 for the whole circuit as soon as the deck holds an XSPICE device, and says
+  so with "Reducing trtol to 1 for xspice 'A' devices". The analog-only benches run at 7, and
+  reltol stays at 1e-3.
+- The DWA bridges carry real delays. The input bridge takes 0.1 ns and the d_cosim core
+  0.35 ns, which together make the 0.45 ns clock-to-output of the register, and the sel paths
+  add 2.55 ns for the 3.0 ns of the logic. Before, 1 ps delays put two extra time points a
+  picosecond apart after every bridge event, and each restarted the step from 1 ps.
 
-Consequences
-------------
-
-mod_dc (163 cycles) takes about 15 to 20 minutes a run. mod_sine (1040 cycles) needs about
-two hours, more than its 45-minute limit, so in CI it times out and its figure comes from a
-separate run without a time limit (see the README). A separate 8-cycle run with the DWA replaced
-by resistors took half the time points, so the event interface and the DWA's extra DAC edges
-account for much of the cost. Fewer devices (a shared reference inverter per DAC element in place
-of the gated drivers) is the next step.
-
-Accuracy of the loose options
------------------------------
-
-With ``reltol=1e-3 chgtol=1e-13`` and KLU, the settled output common mode of int1_loop moved by
-5 mV at tt, while reltol 1e-4 and 1e-5 agreed within 0.1 mV. int1_loop therefore sets
-``reltol=1e-4 chgtol=1e-14`` and the sparse solver in its own deck. int1_step moved by less than
-0.013 percentage points between 1e-3 and 1e-5 and keeps the configuration's options. The
-modulator benches run with the loose options, so their common-mode figures carry a few
-millivolts of numerical error.
-
-A mod_sine run with the loose options stopped at 4.86 us with "timestep too small". Every
-simulation now also gets ``rshunt=1e12`` (1 pA at 1 V on each node, so the floating top plates
-in the non-overlap gaps keep a DC path) and ``itl4=30``. Even so, 4 of the 12 mod_dc runs of a
-whole spec run stopped in the same way, at tt (vin = 0 and -0.2 V) and at ff_cold (vin = 0 and
--0.2 V), between 0.56 us and 2.1 us. The tt run at -0.2 V reached past its failure point both
-without KLU and without the charge tolerance. Every earlier failure of this kind had
-``chgtol=1e-13``, so the charge tolerance was dropped and KLU kept.
-
-Long runs
----------
-
-The mod_sine deck ran to the end once, under ngspice without a time limit, with
-``chgtol=1e-13`` still set: 1040 cycles in 3844 s of CPU and 4199 s of wall time (3.7 s a cycle),
-with three to eight other simulations on the machine. It gave 59.1 dB SNDR at tt (README).
-
-Whole sign-off run
+Timing of 8 cycles
 ------------------
 
-The ``signoff run`` of ``.ci/run`` on a clean clone of commit d77993f took 65.6 minutes of wall
-time and 446 minutes of CPU on 8 cores, against the aim of about 30 minutes. mod_sine used its
-whole 45 minutes and gave no figure. An earlier whole run with 20-minute limits lost four mod_dc
-runs to the limit under the same load, so mod_dc now has 40 minutes, startup 45 and mod_overload 55.
+Each 8-cycle deck is the ``run.sp`` and ``cells.spice`` that ``signoff sim signoff/gazrel.toml
+mod_dc --corner tt --at vin=0`` wrote, with ``.tran`` cut to 8 cycles (3 in reset, 5 running)
+and ``rusage all`` after the run, timed with plain ``ngspice -b``.
+
+==========================================  ======  ========  ========  ==========
+deck                                        time s  accepted  rejected  iterations
+==========================================  ======  ========  ========  ==========
+present decks, 495 MOSFETs                  28.6    2701      1032      12405
+tmax 1 ns alone                             36.0    2575      1080      12341
+xtrtol 7 alone                              22.8    1540      375       7072
+tmax 1 ns and xtrtol 7                      21.6    1306      400       6561
+and the bridge delays                       15.8    1248      398       6478
+and the lighter comparator and dacdrv       14.0    1192      386       6039
+==========================================  ======  ========  ========  ==========
+
+The first deck took 47.1 s and 36.8 s in two earlier runs with the same counts, which shows the
+spread from the machine load. The rows from the second to the fourth ran on a hand-edited copy
+of the first deck, the others on decks that signoff wrote. A run with ``itl4=10`` in place of 30
+gave exactly the same counts, so no time point needs more than 10 iterations and the rejected
+points are all truncation-error rejections. A largest step of 2 ns saved nothing over 1 ns.
+
+Where the time points go
+------------------------
+
+Both 8-cycle runs also wrote every accepted time point with the clock, phase, comparator, sel
+and dout waveforms. The table splits the accepted points of the 5 running cycles by their place
+in the cycle.
+
+=========================================  ============  ============
+window of the cycle                        before        now
+=========================================  ============  ============
+0 to 3.5 ns: clock falls, phase 2 ends,    174           81
+flash fires, phase 1 begins
+3.5 to 7.8 ns: DWA sel edges               34            14
+7.8 to 11.3 ns: clock rises, phase 1       132           62
+ends, phase 2 begins
+11.3 to 15.6 ns: rest of phase 2           22            6
+total a cycle                              361           164
+=========================================  ============  ============
+
+Each sel edge took about 15 accepted points within 0.3 ns before and about 4 now, and each dout
+edge 14 before and 7 now. Before, 745 of the 2700 steps were shorter than 10 ps, now 52 of
+1190. The two clock edges now hold 88% of the points. There the integrator switches, OTA
+settling, clock generator and flash set the step (10 ps to 40 ps over about 3 ns after each
+edge), so further savings must come from fewer devices or fewer edges in those blocks.
+
+Accuracy
+--------
+
+The whole mod_dc bench ran at tt at each input, with the present decks and with the faster ones
+(``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=V``). The mean code moved by one
+code in 128 at two of the inputs (0.098% FS), within the 0.1% FS allowed for the change, and the
+supply current by less than 0.1%.
+
+========  ===========  ===========  ==========  ==========  ============  ============
+vin V     mean code    mean code    idd mA      idd mA      CPU s         CPU s
+          before       now          before      now         before        now
+========  ===========  ===========  ==========  ==========  ============  ============
+-0.2      1.5000       1.5000       0.9592      0.9590      716           285
+0         3.5078       3.5000       0.9595      0.9593      729 (wall)    309
++0.2      5.5000       5.5078       0.9591      0.9585      584           271
+========  ===========  ===========  ==========  ==========  ============  ============
+
+A run covers 163.5 cycles, so the faster decks cost 1.66 s to 1.89 s a cycle, 1.76 s on
+average, against 3.6 s to 4.5 s before.
+
+Bench lengths and CI
+--------------------
+
+Each bench watches only what its row needs. mod_dc and mod_overload average 128 codes after 32
+cycles of settling, mod_overload after 32 cycles at each end of the range as its row states, and
+startup now watches 40 cycles, 8 past its 32-cycle limit.
+
+=============  =============  ======  ==============  =======
+bench          cycles a run   runs    CPU min at tt   minutes
+=============  =============  ======  ==============  =======
+mod_dc         163.5          12      58              20
+mod_overload   227.5          4       27              25
+startup        2 x 56         4       13              15
+mod_sine       1043.5         1       31              75
+=============  =============  ======  ==============  =======
+
+The CPU minutes take 1.76 s a cycle at every corner, which only the tt runs confirm. With the
+partial benches (about 45 CPU minutes), a whole sign-off run then needs about 175 CPU minutes,
+against the 150 that a 120-minute CI run on 2 cores allows. Each limit in ``minutes`` is about
+twice the time at tt, for a loaded machine and the slow corners.

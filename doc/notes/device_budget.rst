@@ -1,0 +1,65 @@
+Device budget of the whole modulator
+====================================
+
+The whole modulator has 467 MOSFETs, against a budget of 400, counted in the netlists that
+``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0`` writes. The budget is not met.
+
+============  =======  =========================================
+block         MOSFETs  note
+============  =======  =========================================
+int1          104      66 switches, 26 OTA1, 12 CMFB
+int2          104      66 switches, 26 OTA2, 12 CMFB
+comparator    7 x 19   was 21, the set-reset latch lost its NMOS keepers
+dacdrv        70       was 84, precharged gates in place of static NAND and NOR
+clkgen        50
+bias          6
+============  =======  =========================================
+
+Attempts
+--------
+
+Two cuts were made inside the comparator and the DAC driver, without touching their ports.
+
+#. The set-reset latch of each comparator keeps its two NMOS write devices and its two PMOS
+   keepers, and drops the two NMOS keepers (-14 devices). The low side floats while set and reset
+   rest, and the next evaluation pulls it down again. The input stage is unchanged, so offset and
+   kickback are unchanged (see the comparator offset figures in the CPU note).
+#. Each gate of the DAC driver is precharged by its clock and evaluates through the series pair
+   that it had before (-14 devices). sel settles 3 ns after the comparators fire and p2 rises
+   about 7.8 ns after them, so sel changes only while the gate rests. The clock edges of the
+   outputs go through the same devices as before.
+
+Further cuts inside these two blocks cost more than they save. A latch without its output
+inverters gives the stored-state hysteresis described in the comparator hysteresis note, and the
+four outputs of each DAC element drive switches of both polarities, so each needs a full-swing
+driver.
+
+Proposal for the integrators
+----------------------------
+
+The budget needs a change to the DAC switch network inside int1 and int2, which this note only
+proposes. Each integrator now has, for every side and each of the 7 elements, a transmission gate
+to the input and a PMOS and an NMOS to the references on one shared sampling capacitor, 56
+devices for the bottom plates.
+
+In the proposal, each side samples the input on one capacitor of 7 units through one transmission
+gate, and the DAC has its own 7 unit capacitors per side. Each DAC bottom plate is driven by an
+inverter whose supplies are vrefp and vrefn (a PMOS to vrefp and an NMOS to vrefn, each with
+0.775 V of gate drive), with selpb or selnb of the present driver as its input. In phase 1 every
+inverter outputs vrefn, and in phase 2 the selected ones move to vrefp, so each element still
+adds plus or minus half a step.
+
+===========================  =======  =========
+item                         now      proposal
+===========================  =======  =========
+int1 and int2 bottom plates  112      64
+dacdrv                       70       42
+whole modulator              467      391
+===========================  =======  =========
+
+dacdrv then needs only selpb and selnb. With sel and its complement both taken from the output
+buffers of the DWA logic, each is one precharged gate of 3 devices, so the port lists of dacdrv
+and of the DWA wrapper change. With the cost proportional to the device count (the PSP evaluations take about 90% of
+the run time), the proposal would save about 16% of the time a cycle. It was not simulated. Its
+costs are the kT/C noise and the lower feedback factor of the separate DAC capacitors, and a
+common-mode step on each side every cycle that the CMFB must absorb.
