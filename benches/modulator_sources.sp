@@ -9,7 +9,7 @@
 * solver step limits
 * The largest step is set here because ngspice otherwise caps it at the .tran print step.
 * Every deck also sets xtrtol=7 before its run. ngspice lowers trtol from 7 to 1 for the whole
-* circuit as soon as an XSPICE device is present, which nearly doubles the time points.
+* circuit as soon as an XSPICE device is present, which nearly doubles the Newton iterations.
 .param tmax = 1n
 
 * references through 10 ohm and 1 nH
