@@ -24,9 +24,10 @@ xcomp7 y2p y2n t7 t1 clk_cmp q7 qb7 vdd vss comparator
 xdwa clk_cmp rst_n q1 q2 q3 q4 q5 q6 q7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 dout0 dout1 dout2 vdd vss dwa_cosim
 xdac sel0 sel1 sel2 sel3 sel4 sel5 sel6 p2 p2b selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 vdd vss dacdrv
 
-* reference decoupling
-* Sized to damp the 1 nH bond wire of each reference (20 pF gives about 7 ohm against 10 ohm)
+* reference and common-mode decoupling
+* Sized to damp the 1 nH bond wire of each line (20 pF gives about 7 ohm against 10 ohm)
 * and to hold the droop from one DAC transfer near 10 mV before the source recharges it.
+* With 5 pF, vcm rang by 1 mV after every phase edge.
 xdec_vrefp0 vrefp vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
 xdec_vrefp1 vrefp vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
 xdec_vrefp2 vrefp vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
@@ -35,6 +36,9 @@ xdec_vrefn0 vrefn vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
 xdec_vrefn1 vrefn vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
 xdec_vrefn2 vrefn vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
 xdec_vrefn3 vrefn vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
-xdec_vcm0 vcm vss cap_cmim w=58u l=58u ; 5 pF on the common-mode line
+xdec_vcm0 vcm vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
+xdec_vcm1 vcm vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
+xdec_vcm2 vcm vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
+xdec_vcm3 vcm vss cap_cmim w=58u l=58u ; 5 pF of 20 pF
 
 .ends gazrel
