@@ -30,8 +30,8 @@ include mk/dwa.mk
 build: tools $(VENV)/ready $(DWA_COSIM)
 
 # run the whole modulator at 27 C and 1.2 V
-# mk/typ.toml repeats the two benches without the CI time limit, because mod_sine needs about
-# two hours on this machine (doc/notes/cpu_time.rst).
+# mk/typ.toml repeats the two benches with looser time limits than CI, so that a loaded machine
+# still finishes. Both take about 40 minutes together (doc/notes/cpu_time.rst).
 typ: build
 	$(SIGNOFF) sim mk/typ.toml mod_dc --corner tt --at vin=0 --out build/typ/dc
 	$(SIGNOFF) sim mk/typ.toml mod_sine --corner tt --out build/typ/sine

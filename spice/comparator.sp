@@ -28,11 +28,11 @@ xbuf_pb reset out_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; equal load on both sid
 xbuf_nb reset out_b vss vss sg13_lv_nmos w=0.3u l=0.13u ; equal load on both sides
 
 * set-reset latch
-* Only PMOS keepers. The low side floats while both inputs rest, and every evaluation pulls it
-* down again, so it is refreshed each cycle.
 xset qb set vss vss sg13_lv_nmos w=1u l=0.13u ; overpowers the keeper PMOS
 xreset q reset vss vss sg13_lv_nmos w=1u l=0.13u ; overpowers the keeper PMOS
-xkeep_q q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; weak keeper
-xkeep_qb qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; weak keeper
+xkeep_pq q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; weak keeper
+xkeep_nq q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ; weak keeper
+xkeep_pqb qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; weak keeper
+xkeep_nqb qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ; weak keeper
 
 .ends comparator
