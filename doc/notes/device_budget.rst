@@ -1,7 +1,7 @@
 Device budget of the whole modulator
 ====================================
 
-The whole modulator has 467 MOSFETs, against a budget of 400, counted in the netlists that
+The whole modulator has 481 MOSFETs, against a budget of 400, counted in the netlists that
 ``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0`` writes. The budget is not met.
 
 ============  =======  =========================================
@@ -9,7 +9,7 @@ block         MOSFETs  note
 ============  =======  =========================================
 int1          104      66 switches, 26 OTA1, 12 CMFB
 int2          104      66 switches, 26 OTA2, 12 CMFB
-comparator    7 x 19   was 21, the set-reset latch lost its NMOS keepers
+comparator    7 x 21
 dacdrv        70       was 84, precharged gates in place of static NAND and NOR
 clkgen        50
 bias          6
@@ -18,16 +18,17 @@ bias          6
 Attempts
 --------
 
-Two cuts were made inside the comparator and the DAC driver, without touching their ports.
+Two cuts were tried inside the comparator and the DAC driver, without touching their ports.
 
-#. The set-reset latch of each comparator keeps its two NMOS write devices and its two PMOS
-   keepers, and drops the two NMOS keepers (-14 devices). The low side floats while set and reset
-   rest, and the next evaluation pulls it down again. The input stage is unchanged, so offset and
-   kickback are unchanged (see the comparator offset figures in the CPU note).
 #. Each gate of the DAC driver is precharged by its clock and evaluates through the series pair
-   that it had before (-14 devices). sel settles 3 ns after the comparators fire and p2 rises
-   about 7.8 ns after them, so sel changes only while the gate rests. The clock edges of the
-   outputs go through the same devices as before.
+   that it had before (-14 devices, kept). sel settles 3 ns after the comparators fire and p2
+   rises about 7.8 ns after them, so sel changes only while the gate rests. The clock edges of
+   the outputs go through the same devices as before, and clkgen_timing at tt gave a gap of
+   449 ps, a lead of 224 ps and a window of 6.823 ns, against 445 ps, 225 ps and 6.821 ns with
+   the static gates.
+#. The set-reset latch of each comparator kept its two NMOS write devices and its two PMOS
+   keepers, without the NMOS keepers (-14 devices). It was dropped again, because mod_sine then
+   stopped with "timestep too small" during a flash decision (see the note on that failure).
 
 Further cuts inside these two blocks cost more than they save. A latch without its output
 inverters gives the stored-state hysteresis described in the comparator hysteresis note, and the
@@ -54,7 +55,7 @@ item                         now      proposal
 ===========================  =======  =========
 int1 and int2 bottom plates  112      64
 dacdrv                       70       42
-whole modulator              467      391
+whole modulator              481      405
 ===========================  =======  =========
 
 dacdrv then needs only selpb and selnb. With sel and its complement both taken from the output
@@ -62,4 +63,6 @@ buffers of the DWA logic, each is one precharged gate of 3 devices, so the port 
 and of the DWA wrapper change. With the cost proportional to the device count (the PSP evaluations take about 90% of
 the run time), the proposal would save about 16% of the time a cycle. It was not simulated. Its
 costs are the kT/C noise and the lower feedback factor of the separate DAC capacitors, and a
-common-mode step on each side every cycle that the CMFB must absorb.
+common-mode step on each side every cycle that the CMFB must absorb. Even so, the modulator stays
+5 devices over the budget, so the clock generator (50 devices) or the comparators would have to
+give up about 20 more to leave room for the changes to integrator 1.
