@@ -6,7 +6,8 @@ A whole-modulator cycle at tt costs about 1.8 s of CPU with 481 MOSFETs, against
 of the device cut. The figures below are user times of one ngspice process with one thread,
 while other simulations shared the machine (load average 3 to 6), so times vary by about 20%.
 The Newton iteration count is the steadier guide, because nearly all the time goes into the PSP
-evaluations (40 s of 45 s in the first run below), at about 4.7 us per device and iteration.
+evaluations (40 s of 45 s in one run of the first deck below), at 5 us to 7 us per device and
+iteration.
 
 Devices
 -------
@@ -67,8 +68,13 @@ spread from the machine load. The rows from the second to the fourth ran on a ha
 of the first deck, the others on decks that signoff wrote or on copies with one change. A run
 with ``itl4=10`` in place of 30 gave exactly the same counts, so no time point needs more than
 10 iterations and the rejected points are all truncation-error rejections. A largest step of
-2 ns saved nothing over 1 ns. The latch without its NMOS keepers was dropped again, because
-mod_sine stopped with "timestep too small" (see the note on that failure).
+2 ns saved nothing over 1 ns. The latch without its NMOS keepers was dropped again after a
+mod_sine run stopped with "timestep too small" (see the note on that failure).
+
+comp_offset (``signoff sim signoff/gazrel.toml comp_offset --corner tt --samples 30``) gave
+8.14 mV and 10.58 mV for comparators 4 and 7 on the final netlist, as in the last CI run. Without
+mismatch, the trip point of comparator 7 sat 28.9 mV beyond its taps with the NMOS keepers and
+28.1 mV without them (kickback, 0.4 mV bisection step), and comparator 4 within 0.6 mV.
 
 With 5 pF, vcm rang by about 1 mV after each phase edge through its 1 nH bond wire, which is
 underdamped at 14 ohm against 10 ohm. Its decoupling is now 20 pF like the references.
@@ -137,11 +143,12 @@ bench          cycles a run  runs  CPU min at tt  minutes  run at tt
 mod_dc         163.5         12    59             20       as above
 mod_overload   227.5         4     27             25       384 s, 0.00% FS (467 MOSFETs)
 startup        2 x 56        4     13             15       172 s, 6 cycles (467 MOSFETs)
-mod_sine       1043.5        1     31             75       SINE
+mod_sine       1043.5        1     31             75       stops at cycle 937, 1581 s
 =============  ============  ====  =============  =======  ====================================
 
 The CPU minutes take 1.8 s a cycle at every corner, which only the tt runs confirm. With the
 partial benches (about 45 CPU minutes), a whole sign-off run then needs about 175 CPU minutes,
 against the 150 that a 120-minute CI run on 2 cores allows. Each limit in ``minutes`` is about
 twice the time at tt, for a loaded machine and the slow corners. ``make typ`` runs mod_dc at
-vin = 0 and mod_sine, about TYP minutes together.
+vin = 0 and mod_sine, which need about 35 minutes together at 1.75 s a cycle. mod_sine does not
+give its figure yet, because it stops with "timestep too small" (see the note on that failure).

@@ -27,8 +27,10 @@ Two cuts were tried inside the comparator and the DAC driver, without touching t
    449 ps, a lead of 224 ps and a window of 6.823 ns, against 445 ps, 225 ps and 6.821 ns with
    the static gates.
 #. The set-reset latch of each comparator kept its two NMOS write devices and its two PMOS
-   keepers, without the NMOS keepers (-14 devices). It was dropped again, because mod_sine then
-   stopped with "timestep too small" during a flash decision (see the note on that failure).
+   keepers, without the NMOS keepers (-14 devices). It was dropped again after mod_sine stopped
+   with "timestep too small" during a flash decision. The final netlist with the keepers later
+   stopped in the same way (see the note on that failure), so the lighter latch is not shown to
+   be at fault, but it leaves a node floating for a phase.
 
 Further cuts inside these two blocks cost more than they save. A latch without its output
 inverters gives the stored-state hysteresis described in the comparator hysteresis note, and the

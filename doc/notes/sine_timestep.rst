@@ -1,41 +1,38 @@
-mod_sine stopped by a floating latch node
-=========================================
+mod_sine stops with timestep too small
+======================================
 
 What failed
 -----------
 
-With a lighter set-reset latch in each comparator (two NMOS write devices and two PMOS keepers,
-without the NMOS keepers), mod_sine at tt stopped with "Timestep too small" twice, the step
-falling to 1.25e-21 s:
+With the faster step control of the modulator decks (``xtrtol=7``, largest step 1 ns, DWA bridges
+with real delays), mod_sine at tt stopped with "Timestep too small" in every run, the step falling
+to 1.25e-21 s. Each run was ``signoff sim signoff/gazrel.toml mod_sine --corner tt``.
 
-- at 11.9 us, cycle 762, 1.25 ns into the cycle (``signoff sim signoff/gazrel.toml mod_sine
-  --corner tt`` on commit 3664962, with 5 pF on vcm);
-- at 2.64 us, cycle 169, 1.12 ns into the cycle (the same on commit 62d05e4, with 20 pF on vcm).
+=======  ===================================================  =========  =====================
+commit   netlist                                              stopped    place in the cycle
+=======  ===================================================  =========  =====================
+3664962  latch without NMOS keepers, 5 pF on vcm              cycle 762  1.25 ns
+62d05e4  latch without NMOS keepers, 20 pF on vcm             cycle 169  1.12 ns
+c3eddfe  latch with NMOS keepers, 20 pF on vcm (final)        cycle 937  1.09 ns
+=======  ===================================================  =========  =====================
 
-Both instants fall between the rising edge of the comparator clock (1.05 ns) and the comparator
-outputs, while the flash regenerates. mod_dc, mod_overload and startup ran through at tt with the
-same latch.
+Every stop falls after the rising edge of the comparator clock (1.05 ns) and before the
+comparator outputs, while the flash regenerates. mod_dc at three inputs, mod_overload and startup
+ran through at tt with the same decks, 1600 cycles in all.
 
 Cause
 -----
 
-Newton failed at every step size down to the minimum, so the step size alone was not the cause.
-Without the NMOS keepers, the low side of each latch floats while set and reset rest. The deck of
-the second failure, cut to 180 cycles, was run twice more:
+Newton failed at every step size down to the minimum, so the step size alone was not the cause,
+and ngspice names no node. The sine input puts y2 near every threshold in turn, so some
+decisions start from almost no overdrive, which the DC inputs rarely do. The deck of the second
+stop, cut to 180 cycles, ran through cycle 169 both with the NMOS keepers back in the latch
+(139681 iterations, 304 s) and with trtol 1 (271009 iterations, 570 s). Either change moves the
+whole trajectory, so neither run names the cause, and the third stop came with the keepers back.
 
-==========================================  ==============  ==========  =======
-change to the failing deck                  cycle 169       iterations  time s
-==========================================  ==============  ==========  =======
-none                                        stops           not kept    not kept
-NMOS keepers back in the latch              runs through    139681      304
-trtol 1 (no ``xtrtol``), lighter latch      runs through    271009      570
-==========================================  ==============  ==========  =======
+Open
+----
 
-Either change lets the run pass, so the stop needs both the floating latch node and the larger
-steps of trtol 7 near the regeneration. ngspice names no node for it.
-
-Fix
----
-
-The comparator keeps its NMOS keepers (21 devices, as before), and the decks keep ``xtrtol=7``,
-which halves the iterations. The whole mod_sine run with this pairing is in the CPU note.
+The comparator keeps its NMOS keepers, which removes a floating node but did not cure the stop.
+Two whole mod_sine runs of the final netlist were started with trtol 1 and with trtol 3 (see the
+CPU note for how far they got).
