@@ -18,10 +18,13 @@ cinn vinn 0 5p
 * CMFB lines at one extreme
 * Every node starts at 0 V. The CMFB line of each integrator starts at 0 V or at the supply,
 * because reset clears the integrators but never the CMFB capacitors.
+* Integrator 1 brings its CMFB line out to the top as cmfb1.
 .param extreme = 0
-.ic v(xdut.xint1.cmfb)={extreme*vdd} v(xdut.xint2.cmfb)={extreme*vdd}
+.ic v(xdut.cmfb1)={extreme*vdd} v(xdut.xint2.cmfb)={extreme*vdd}
 
-.param watched = 64
+* Watch 8 cycles past the 32-cycle limit, so that a run that settles late is still told apart
+* from one that never settles.
+.param watched = 40
 * common mode at the end of each phase 2, where the CMFB refreshes
 * At the end of phase 1, y2 still carries the common-mode kick of the flash (see the comparator
 * kickback note), so that instant would judge the kickback and not the start-up.
@@ -33,12 +36,13 @@ cinn vinn 0 5p
 .csparam c_watched = {watched}
 
 .save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-.tran 0.2n {tend} uic
+.tran 0.2n {tend} 0 {tmax} uic
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set xtrtol=7
 
 * run from each extreme
 foreach extreme 0 1
