@@ -1,0 +1,587 @@
+# Integrator 1 layout
+
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl
+# The cell and its device cells are written to build/layout.
+
+# ---------------------------------------------------------------- sizes
+# One row a schematic device: name, type, finger width (um), length (um), fingers a unit,
+# units, drain gate source. A device's total width is finger width x fingers x units, so
+# the schematic's w and ng map to it directly. Bodies follow the row a unit is placed in.
+
+set devices {
+    tail    p  5.0    1.0   8  4  tail      ib     vdd
+    inp     p  8.0    0.35  2  4  xota_foldn sumn  tail
+    inn     p  8.0    0.35  2  4  xota_foldp sump  tail
+    bd      p  4.0    1.0   2  1  ib        ib     vdd
+    bp_n    n  3.675  1.0   2  1  xota_vbpc vbcm   vss
+    bp_d    p  0.45   0.3   1  1  xota_vbpc xota_vbpc vdd
+    bn_p    p  4.0    1.0   2  1  xota_vbnc ib     vdd
+    bn_d    n  0.5    1.4   1  1  xota_vbnc xota_vbnc vss
+    rp_p    p  4.0    1.0   2  1  xota_rp_s ib     vdd
+    rp_pc   p  10.67  0.5   1  1  vbcm      xota_vbpc xota_rp_s
+    rp_c    n  2.67   0.3   1  1  vbcm      xota_vbnc xota_rp_m
+    rp_s    n  3.675  1.0   2  1  xota_rp_m vbcm   vss
+    sf_p    n  3.675  1.0   4  6  xota_foldp vbcm  vss
+    sf_n    n  3.675  1.0   4  6  xota_foldn vbcm  vss
+    sk_p    n  3.7    1.0   2  7  xota_foldp cmg   vss
+    sk_n    n  3.7    1.0   2  7  xota_foldn cmg   vss
+    nc_p    n  4.0    0.3   2  3  oap       xota_gncp xota_foldp
+    nc_n    n  4.0    0.3   2  3  oan       xota_gncn xota_foldn
+    bb_p    n  10.0   0.5   2  1  xota_gncp xota_foldp vss
+    bb_n    n  10.0   0.5   2  1  xota_gncn xota_foldn vss
+    bl_p    p  4.0    1.0   2  1  xota_gncp ib     vdd
+    bl_n    p  4.0    1.0   2  1  xota_gncn ib     vdd
+    pc_p    p  10.67  0.5   3  3  oap       xota_vbpc xota_src_p
+    pc_n    p  10.67  0.5   3  3  oan       xota_vbpc xota_src_n
+    ps_p    p  4.0    1.0   6  3  xota_src_p ib    vdd
+    ps_n    p  4.0    1.0   6  3  xota_src_n ib    vdd
+    rst_n   n  0.5    0.13  1  1  rst       rstb   vss
+    rst_p   p  1.0    0.13  1  1  rst       rstb   vdd
+    rs_p    n  0.5    0.13  1  1  sump      rst    vcmi
+    rs_n    n  0.5    0.13  1  1  sumn      rst    vcmi
+    ro_p    n  1.0    0.13  1  1  y1p       rst    vcm
+    ro_n    n  1.0    0.13  1  1  y1n       rst    vcm
+    tc_p    n  4.0    0.13  1  1  topp      p1e    vcmi
+    ts_p    n  4.0    0.13  1  1  topp      p2e    sump
+    tc_n    n  4.0    0.13  1  1  topn      p1e    vcmi
+    ts_n    n  4.0    0.13  1  1  topn      p2e    sumn
+    s1_pn   n  0.5    0.13  1  1  xcmfb_cc_pt p1   vcm
+    s1_pp   p  1.0    0.13  1  1  xcmfb_cc_pt p1b  vcm
+    s1_nn   n  0.5    0.13  1  1  xcmfb_cc_nt p1   vcm
+    s1_np   p  1.0    0.13  1  1  xcmfb_cc_nt p1b  vcm
+    s2_p    n  0.5    0.13  1  1  xcmfb_cc_pb p1   vbcm
+    s2_n    n  0.5    0.13  1  1  xcmfb_cc_nb p1   vbcm
+    s3_pn   n  0.5    0.13  1  1  xcmfb_cc_pt p2   y1p
+    s3_pp   p  1.0    0.13  1  1  xcmfb_cc_pt p2b  y1p
+    s3_nn   n  0.5    0.13  1  1  xcmfb_cc_nt p2   y1n
+    s3_np   p  1.0    0.13  1  1  xcmfb_cc_nt p2b  y1n
+    s4_p    n  0.5    0.13  1  1  xcmfb_cc_pb p2   cmd
+    s4_n    n  0.5    0.13  1  1  xcmfb_cc_nb p2   cmd
+}
+
+# bottom-plate switches of one unit k, P side then N side
+foreach side {p n} other {n p} {
+    for {set k 0} {$k < 7} {incr k} {
+        lappend devices \
+            in${side}${k}_n n 1.0 0.13 1 1 bot${side}${k} p1 vin${side} \
+            in${side}${k}_p p 2.0 0.13 1 1 bot${side}${k} p1b vin${side} \
+            rp${side}${k} p 2.0 0.13 1 1 bot${side}${k} sel${side}b${k} vrefp \
+            rn${side}${k} n 1.0 0.13 1 1 bot${side}${k} sel${other}${k} vrefn
+    }
+}
+
+# capacitors: side of the square plate (um)
+set cunit 7.02
+set csense 7.02
+set cswitch 5.11
+
+# ---------------------------------------------------------------- floorplan
+# Rows from the bottom up: body net and units in order. A unit is DEVICE.INDEX; "dummy:DEV"
+# is a unit of DEV's size with every terminal on the row's body net.
+# Pairs alternate in ABBA order, so each half has the same centroid.
+
+proc abba {a b count} {
+    set order {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2 == 0} {lappend order $a.$i $b.$i} else {lappend order $b.$i $a.$i}
+    }
+    return $order
+}
+
+set rows {}
+lappend rows {top-plate and reset switches} vss \
+    [list rs_p.0 tc_p.0 ts_p.0 ro_p.0 rst_n.0 ro_n.0 ts_n.0 tc_n.0 rs_n.0]
+lappend rows {input pair} tail \
+    [concat dummy:inp [abba inp inn 4] dummy:inp]
+lappend rows {tail} vdd [list tail.0 tail.1 tail.2 tail.3]
+lappend rows {PMOS sources} vdd [concat [abba ps_p ps_n 3] bl_p.0 bl_n.0 bd.0]
+lappend rows {PMOS cascodes} vdd [concat [abba pc_p pc_n 3] bn_p.0 rp_p.0 rp_pc.0 bp_d.0]
+lappend rows {NMOS cascodes and boosters} vss \
+    [concat bb_p.0 [abba nc_p nc_n 3] bb_n.0 bp_n.0 bn_d.0 rp_c.0 rp_s.0]
+lappend rows {folding sinks} vss [abba sf_p sf_n 6]
+lappend rows {CMFB sinks} vss [concat dummy:sk_p [abba sk_p sk_n 7] dummy:sk_p]
+lappend rows {CMFB switches} vss [list s1_pn.0 s2_p.0 s3_pn.0 s4_p.0 s4_n.0 s3_nn.0 s2_n.0 s1_nn.0]
+lappend rows {CMFB gates} vdd [list s1_pp.0 s3_pp.0 rst_p.0 s3_np.0 s1_np.0]
+set ins {}
+set insp {}
+set refn {}
+set refp {}
+foreach k {0 1 2 3 4 5 6} {
+    lappend ins inp${k}_n.0 inn${k}_n.0
+    lappend insp inp${k}_p.0 inn${k}_p.0
+    lappend refn rnp${k}.0 rnn${k}.0
+    lappend refp rpp${k}.0 rpn${k}.0
+}
+lappend rows {input gates N} vss $ins
+lappend rows {input gates P} vdd $insp
+lappend rows {reference gates N} vss $refn
+lappend rows {reference gates P} vdd $refp
+
+# Capacitor array, 6 rows of 7 inside a ring of dummies, top row first. P and N are the
+# integrating units of each side (14 each); a and b the sampling units of each side, whose
+# bottom plates are numbered along the rows. Each half mirrors the other through the centre.
+set capmap {
+    P N P N P N P
+    N P N P N P N
+    a b a b a b a
+    b a b a b a b
+    N P N P N P N
+    P N P N P N P
+}
+
+# ---------------------------------------------------------------- drawing helpers
+set out build/layout
+file mkdir $out
+cd $out
+units microns
+snap internal
+drc off
+
+proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [g5 [expr {min($x1, $x2)}]]
+    set xb [g5 [expr {max($x1, $x2)}]]
+    set ya [g5 [expr {min($y1, $y2)}]]
+    set yb [g5 [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# paint a square of side s centred on x y
+proc square {layer x y s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# draw a via of level n (metal n to metal n+1) with 0.4 um pads
+proc via {n x y} {
+    set lower metal$n
+    set upper metal[expr {$n + 1}]
+    square $lower $x $y 0.4
+    square $upper $x $y 0.4
+    square via$n $x $y 0.2
+}
+
+# draw a stack of vias from metal a up to metal b
+proc stack {a b x y} {
+    for {set n $a} {$n < $b} {incr n} { via $n $x $y }
+}
+
+# draw a horizontal or vertical wire of width w
+proc hwire {layer x1 x2 y w} {
+    set h [expr {$w / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# ---------------------------------------------------------------- device cells
+# Each size is generated once by the kit's generator into a scratch cell. The generator is
+# run one cell at a time, with a guard ring, gates joined at the top and vias on every
+# contact. Label positions and the ring are read back from the generated cell.
+
+load int1_scratch
+array set cellof {}
+
+proc devcell {type w l nf} {
+    global cellof
+    set key "$type $w $l $nf"
+    if {[info exists cellof($key)]} { return $cellof($key) }
+    set gen [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    set params [sg13g2::${gen}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $nf
+    dict set params guard 1
+    dict set params conn_gates 1
+    dict set params botc 0
+    dict set params topc 1
+    load int1_scratch
+    box values 0 0 0 0
+    set inst "g[array size cellof]"
+    magic::gencell sg13g2::$gen $inst {*}$params
+    set name [instance list celldef $inst]
+
+    # read the labels and extents back
+    load $name
+    select top cell
+    set ext [box values]
+    set info [dict create name $name ext $ext nf $nf w $w l $l type $type]
+    set dlabel [expr {$nf == 1 ? "D" : "D0"}]
+    set slabel [expr {$nf == 1 ? "S" : "S1"}]
+    findlabel $dlabel
+    dict set info xd0 [lindex [box values] 0]
+    dict set info yc [lindex [box values] 1]
+    findlabel G
+    dict set info yg [lindex [box values] 1]
+    findlabel $slabel
+    dict set info pitch [expr {[lindex [box values] 0] - [dict get $info xd0]}]
+    set fb [property FIXED_BBOX]
+    dict set info ring $fb
+    load int1_scratch
+    set cellof($key) $info
+    return $info
+}
+
+proc capcell {side} {
+    global cellof
+    set key "cap $side"
+    if {[info exists cellof($key)]} { return $cellof($key) }
+    set params [sg13g2::cap_cmim_defaults]
+    dict set params w $side
+    dict set params l $side
+    load int1_scratch
+    box values 0 0 0 0
+    set inst "c[array size cellof]"
+    magic::gencell sg13g2::cap_cmim $inst {*}$params
+    set name [instance list celldef $inst]
+    load int1_scratch
+    set cellof($key) [dict create name $name side $side]
+    return $cellof($key)
+}
+
+# ---------------------------------------------------------------- netlist bookkeeping
+# pins: net -> list of {x y} metal4 pin points in one channel (filled row by row)
+# lines: net -> list of {y x} metal3 lines of the capacitor array
+
+array set devinfo {}
+foreach {name type fw l nf units d g s} $devices {
+    set devinfo($name) [list $type $fw $l $nf $units $d $g $s]
+}
+
+load int1
+box values 0 0 0 0
+
+# ---------------------------------------------------------------- capacitor array
+set pitch 11.22
+set cols 9
+set caprows 8
+set arrayx 0.0
+set arrayy 0.0
+array set capnet {}
+
+# assign nets to the array, dummies on vss
+set ka 0
+set kb 0
+for {set r 0} {$r < $caprows} {incr r} {
+    for {set c 0} {$c < $cols} {incr c} {
+        set top vss
+        set bot vss
+        if {$r > 0 && $r < $caprows - 1 && $c > 0 && $c < $cols - 1} {
+            set letter [lindex $capmap [expr {($caprows - 2 - $r) * 7 + ($c - 1)}]]
+            switch $letter {
+                P {set top sump; set bot y1p}
+                N {set top sumn; set bot y1n}
+                a {set top topp; set bot botp$ka; incr ka}
+                b {set top topn; set bot botn$kb; incr kb}
+            }
+        }
+        set capnet($r,$c) [list $top $bot $cunit]
+    }
+}
+
+# CMFB capacitors in a row of their own above the array
+set caprow_cmfb $caprows
+set capnet($caprows,1) [list y1p cmd $csense]
+set capnet($caprows,3) [list xcmfb_cc_pt xcmfb_cc_pb $cswitch]
+set capnet($caprows,5) [list xcmfb_cc_nt xcmfb_cc_nb $cswitch]
+set capnet($caprows,7) [list y1n cmd $csense]
+
+# order the lines of each row: top-plate nets in the middle, vss beside them
+array set rowlines {}
+for {set r 0} {$r <= $caprows} {incr r} {
+    set tops {}
+    set bots {}
+    for {set c 0} {$c < $cols} {incr c} {
+        if {![info exists capnet($r,$c)]} continue
+        lassign $capnet($r,$c) top bot
+        if {$top ne "vss" && [lsearch $tops $top] < 0} {lappend tops $top}
+        if {[lsearch $bots $bot] < 0 && [lsearch $tops $bot] < 0} {lappend bots $bot}
+    }
+    set bots [lsearch -all -inline -not $bots vss]
+    set half [expr {[llength $bots] / 2}]
+    set order [concat [lrange $bots 0 [expr {$half - 1}]] vss $tops vss [lrange $bots $half end]]
+    set rowlines($r) $order
+}
+
+set linepitch 0.7
+array set caplines {}
+for {set r 0} {$r <= $caprows} {incr r} {
+    set cy [expr {$arrayy + $r * $pitch}]
+    set n [llength $rowlines($r)]
+    set i 0
+    foreach net $rowlines($r) {
+        set y [expr {$cy + ($i - ($n - 1) / 2.0) * $linepitch}]
+        lappend caplines($net) [list $y $r]
+        dict set lineat($r) $net $y
+        incr i
+    }
+}
+
+# place the units and drop each plate onto its line
+proc linefor {r net} {
+    global lineat
+    foreach {n y} $lineat($r) {
+        if {$n eq $net} { return $y }
+    }
+    error "no line for $net in capacitor row $r"
+}
+
+set capxmax 0
+for {set r 0} {$r <= $caprows} {incr r} {
+    for {set c 0} {$c < $cols} {incr c} {
+        if {![info exists capnet($r,$c)]} continue
+        lassign $capnet($r,$c) top bot side
+        set info [capcell $side]
+        load int1
+        set cx [expr {$arrayx + $c * $pitch}]
+        set cy [expr {$arrayy + $r * $pitch}]
+        box values ${cx}um ${cy}um ${cx}um ${cy}um
+        getcell [dict get $info name] child 0 0 parent ${cx}um ${cy}um
+        set plate [expr {$side / 2.0 + 0.6}]
+        set topm [expr {$side / 2.0 - 0.2}]
+
+        # bottom plate down to its line
+        set yb [linefor $r $bot]
+        stack 3 5 [expr {$cx - 1.0}] $yb
+
+        # top plate out to the right, down to its line
+        set yt [linefor $r $top]
+        set xl [expr {$cx + $plate + 0.21 + 0.31}]
+        rect metal6 [expr {$cx + $topm - 0.8}] [expr {$yt - 0.82}] [expr {$xl + 0.63}] [expr {$yt + 0.82}]
+        square via5 $xl $yt 0.62
+        stack 3 5 $xl $yt
+        set capxmax [expr {max($capxmax, $xl + 1.0)}]
+    }
+}
+
+# ---------------------------------------------------------------- trunk order
+set ports {vinp vinn vrefp vrefn vcm vcmi ib y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb oap oan cmd cmg vdd vss}
+set probes {sump sumn vbcm}
+
+set allnets [concat [array names caplines] $ports]
+foreach {name type fw l nf units d g s} $devices { lappend allnets $d $g $s }
+foreach {title body units} $rows { lappend allnets $body }
+set allnets [lsort -unique $allnets]
+set first {sump vss sumn vcmi topp topn y1p y1n vcm cmd vdd vbcm ib}
+set last {p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb}
+set trunkorder $first
+foreach net $allnets {
+    if {[lsearch $first $net] < 0 && [lsearch $last $net] < 0} {lappend trunkorder $net}
+}
+set trunkorder [concat $trunkorder $last]
+
+set tx0 [expr {$capxmax + 3.0}]
+set tpitch 1.0
+
+# ---------------------------------------------------------------- device rows
+# Every unit brings three pins up to metal4: the drain on a metal3 strap (or a stub for a
+# single finger), the gate above the ring and the source on a metal3 strap. Each row is
+# followed by a channel of metal5 tracks, one a net, and every track runs left to the
+# net's metal4 trunk between the array and the rows.
+
+set devx0 [expr {$tx0 + [llength $trunkorder] * $tpitch + 4.0}]
+set rowy [expr {$arrayy - 5.0}]
+set trackpitch 0.8
+set gap 1.0
+array set tracks {}
+set unitcount 0
+
+proc place_unit {unit body x y} {
+    global devinfo unitcount
+    if {[string match dummy:* $unit]} {
+        set dev [string range $unit 6 end]
+        lassign $devinfo($dev) type fw l nf units
+        set nets [list $body $body $body]
+    } else {
+        set dev [lindex [split $unit .] 0]
+        lassign $devinfo($dev) type fw l nf units d g s
+        set nets [list $d $g $s]
+    }
+    set info [devcell $type $fw $l $nf]
+    load int1
+    lassign [dict get $info ext] ex1 ey1 ex2 ey2
+    set xo [expr {$x - $ex1}]
+    set yo [expr {$y - $ey1}]
+    box values ${xo}um ${yo}um ${xo}um ${yo}um
+    getcell [dict get $info name] child 0 0 parent ${xo}um ${yo}um
+    incr unitcount
+
+    set p [dict get $info pitch]
+    set xd0 [expr {$xo + [dict get $info xd0]}]
+    set yc [expr {$yo + [dict get $info yc]}]
+    set yg [expr {$yo + [dict get $info yg]}]
+    lassign $nets dnet gnet snet
+    set pins {}
+
+    # gate up out of the ring
+    set xg [expr {$nf == 1 ? $xd0 + $p / 2.0 : $xd0 + 1.5 * $p}]
+    vwire metal2 $xg $yg [expr {$yg + 0.6}] 0.2
+    stack 2 4 $xg [expr {$yg + 0.6}]
+    lappend pins [list $gnet $xg [expr {$yg + 0.6}]]
+
+    if {$nf == 1} {
+        # single finger: stubs out to the side
+        set xs [expr {$xd0 + $p}]
+        square via2 $xd0 $yc 0.2
+        rect metal3 [expr {$xd0 - 0.1}] [expr {$yc - 0.2}] [expr {$xd0 + 0.1}] [expr {$yc + 0.2}]
+        hwire metal3 [expr {$xd0 - 0.6}] $xd0 $yc 0.3
+        via 3 [expr {$xd0 - 0.6}] $yc
+        square metal3 [expr {$xd0 - 0.6}] $yc 0.4
+        lappend pins [list $dnet [expr {$xd0 - 0.6}] $yc]
+        square via2 $xs $yc 0.2
+        rect metal3 [expr {$xs - 0.1}] [expr {$yc - 0.2}] [expr {$xs + 0.1}] [expr {$yc + 0.2}]
+        hwire metal3 $xs [expr {$xs + 0.6}] $yc 0.3
+        via 3 [expr {$xs + 0.6}] $yc
+        lappend pins [list $snet [expr {$xs + 0.6}] $yc]
+    } else {
+        # drain strap above the centre, source strap below
+        set w [dict get $info w]
+        set yd [expr {$yc + $w / 4.0}]
+        set ys [expr {$yc - $w / 4.0}]
+        set xlast [expr {$xd0 + $nf * $p}]
+        hwire metal3 [expr {$xd0 - 0.2}] [expr {$xlast + 0.2}] $yd 0.4
+        hwire metal3 [expr {$xd0 + $p - 0.2}] [expr {$xlast + 0.8}] $ys 0.4
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xi [expr {$xd0 + $i * $p}]
+            square via2 $xi [expr {$i % 2 == 0 ? $yd : $ys}] 0.2
+        }
+        via 3 $xd0 $yd
+        via 3 [expr {$xlast + 0.6}] $ys
+        lappend pins [list $dnet $xd0 $yd] [list $snet [expr {$xlast + 0.6}] $ys]
+    }
+    return [list $info $xo $yo $pins]
+}
+
+# order the tracks of a channel: the summing nodes last, behind a track of the body net
+proc track_order {nets body} {
+    set quiet {sump sumn}
+    set order {}
+    foreach net [lsort $nets] {
+        if {[lsearch $quiet $net] < 0 && $net ne $body} {lappend order $net}
+    }
+    lappend order $body
+    foreach net $quiet {
+        if {[lsearch $nets $net] >= 0} {lappend order $net}
+    }
+    return $order
+}
+
+set rowindex 0
+foreach {title body units} $rows {
+    set x $devx0
+    set rowpins {}
+    set top $rowy
+    set placed {}
+    foreach unit $units {
+        lassign [place_unit $unit $body $x $rowy] info xo yo pins
+        lassign [dict get $info ext] ex1 ey1 ex2 ey2
+        lappend placed [list $info $xo $yo]
+        set rowpins [concat $rowpins $pins]
+        set x [expr {$xo + $ex2 + $gap}]
+        set top [expr {max($top, $yo + $ey2)}]
+    }
+
+    # body tap at the ring of the first unit
+    lassign [lindex $placed 0] info xo yo
+    lassign [dict get $info ring] rx1 ry1 rx2 ry2
+    set bx [expr {$xo + $rx1}]
+    set by [expr {$yo + ($ry1 + $ry2) / 2.0}]
+    hwire metal1 [expr {$bx - 1.8}] $bx $by 0.3
+    stack 1 4 [expr {$bx - 1.6}] $by
+    lappend rowpins [list $body [expr {$bx - 1.6}] $by]
+
+    # one well for a PMOS row
+    if {[dict get $info type] eq "p"} {
+        lassign [dict get [lindex [lindex $placed 0] 0] ext] ex1 ey1
+        rect nwell [expr {$devx0 - 0.2}] $rowy [expr {$x - $gap + 0.2}] $top
+    }
+
+    # channel above the row
+    set nets {}
+    foreach pin $rowpins {
+        set net [lindex $pin 0]
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    set order [track_order $nets $body]
+    set chy [expr {$top + 1.2}]
+    set i 0
+    array unset trackat
+    foreach net $order {
+        set trackat($net) [expr {$chy + $i * $trackpitch}]
+        incr i
+    }
+    array unset xmax
+    foreach pin $rowpins {
+        lassign $pin net px py
+        set ty $trackat($net)
+        vwire metal4 $px $py $ty 0.3
+        via 4 $px $ty
+        if {![info exists xmax($net)] || $px > $xmax($net)} {set xmax($net) $px}
+    }
+    foreach net $order {
+        lappend tracks($net) [list $trackat($net) $xmax($net)]
+    }
+    set rowy [expr {$chy + [llength $order] * $trackpitch + 1.5}]
+    puts "row $rowindex ($title): [llength $units] units, [llength $order] tracks, top at $rowy um"
+    incr rowindex
+}
+
+# ---------------------------------------------------------------- trunks
+# The summing nodes take the trunks nearest the array, apart from the clock and select
+# trunks, with vss and the quiet bias nets between them.
+
+set i 0
+foreach net $trunkorder {
+    set tx [expr {$tx0 + $i * $tpitch}]
+    incr i
+    set ys {}
+    if {[info exists tracks($net)]} {
+        foreach t $tracks($net) {
+            lassign $t y xend
+            hwire metal5 [expr {$tx - 0.2}] $xend $y 0.3
+            via 4 $tx $y
+            lappend ys $y
+        }
+    }
+    if {[info exists caplines($net)]} {
+        foreach line $caplines($net) {
+            lassign $line y r
+            hwire metal3 [expr {$arrayx - 5.6}] [expr {$tx + 0.2}] $y 0.3
+            via 3 $tx $y
+            lappend ys $y
+        }
+    }
+    if {[llength $ys] == 0} {
+        set ys [list $rowy [expr {$rowy + 2.0}]]
+    }
+    set y1 [expr {min([tcl::mathfunc::min {*}$ys], [tcl::mathfunc::max {*}$ys] - 1.0)}]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    vwire metal4 $tx [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.4
+    set trunktop($net) [list $tx $y2]
+}
+
+# ---------------------------------------------------------------- labels
+set index 1
+foreach net [concat $ports $probes] {
+    lassign $trunktop($net) tx ty
+    box values [expr {$tx - 0.1}]um [expr {$ty - 0.1}]um [expr {$tx + 0.1}]um [expr {$ty + 0.1}]um
+    label $net FreeSans 0.2 0 0 0 c metal4
+    if {[lsearch $ports $net] >= 0} {
+        port make $index
+        incr index
+    }
+}
+
+puts "int1: $unitcount transistor units, [array size trunktop] trunks"
+select top cell
+puts "int1: extent [box values]"
+cellname delete int1_scratch
+save int1
+writeall force
+gds write int1.gds
+quit -noprompt
