@@ -150,7 +150,10 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # paint a square of side s centred on x y
+# The centre is snapped first, so that a via keeps its exact size and Magic can fit its cut.
 proc square {layer x y s} {
+    set x [g5 $x]
+    set y [g5 $y]
     set h [expr {$s / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
@@ -181,8 +184,10 @@ proc vwire {layer x y1 y2 w} {
 
 # ---------------------------------------------------------------- device cells
 # Each size is generated once by the kit's generator into a scratch cell. The generator is
-# run one cell at a time, with a guard ring, gates joined at the top and vias on every
-# contact. Label positions and the ring are read back from the generated cell.
+# run one cell at a time, with a guard ring, gate contacts at both ends and vias on every
+# contact. Narrow devices get vias on half their source and drain length, which keeps the
+# second metal of the drain and source clear of the gate pads. Label positions and the ring
+# are read back from the generated cell.
 
 load int1_scratch
 array set cellof {}
@@ -198,8 +203,12 @@ proc devcell {type w l nf} {
     dict set params nf $nf
     dict set params guard 1
     dict set params conn_gates 1
-    dict set params botc 0
+    dict set params botc 1
     dict set params topc 1
+    if {$w < 2.5} {
+        dict set params viasrc 50
+        dict set params viadrn 50
+    }
     load int1_scratch
     box values 0 0 0 0
     set inst "g[array size cellof]"
@@ -217,7 +226,8 @@ proc devcell {type w l nf} {
     dict set info xd0 [lindex [box values] 0]
     dict set info yc [lindex [box values] 1]
     findlabel G
-    dict set info yg [lindex [box values] 1]
+    set yg [lindex [box values] 1]
+    dict set info yg [expr {max($yg, 2 * [dict get $info yc] - $yg)}]
     findlabel $slabel
     dict set info pitch [expr {[lindex [box values] 0] - [dict get $info xd0]}]
     set fb [property FIXED_BBOX]
@@ -304,20 +314,26 @@ for {set r 0} {$r <= $caprows} {incr r} {
     }
     set bots [lsearch -all -inline -not $bots vss]
     set half [expr {[llength $bots] / 2}]
-    set order [concat [lrange $bots 0 [expr {$half - 1}]] vss $tops vss [lrange $bots $half end]]
+    set order [concat [lrange $bots 0 [expr {$half - 1}]] vss]
+    foreach top $tops { lappend order $top vss }
+    set order [concat $order [lrange $bots $half end]]
     set rowlines($r) $order
 }
+
+# the CMFB row mixes two plate sizes, so its lines are set by hand to fall under each plate
+set rowlines($caprows) {cmd vss y1p xcmfb_cc_pb xcmfb_cc_pt xcmfb_cc_nt xcmfb_cc_nb y1n vss}
 
 set linepitch 0.7
 array set caplines {}
 for {set r 0} {$r <= $caprows} {incr r} {
     set cy [expr {$arrayy + $r * $pitch}]
     set n [llength $rowlines($r)]
+    set lineat($r) {}
     set i 0
     foreach net $rowlines($r) {
         set y [expr {$cy + ($i - ($n - 1) / 2.0) * $linepitch}]
         lappend caplines($net) [list $y $r]
-        dict set lineat($r) $net $y
+        if {![dict exists $lineat($r) $net]} { dict set lineat($r) $net $y }
         incr i
     }
 }
@@ -332,6 +348,7 @@ proc linefor {r net} {
 }
 
 set capxmax 0
+array set linestart {}
 for {set r 0} {$r <= $caprows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
         if {![info exists capnet($r,$c)]} continue
@@ -348,6 +365,9 @@ for {set r 0} {$r <= $caprows} {incr r} {
         # bottom plate down to its line
         set yb [linefor $r $bot]
         stack 3 5 [expr {$cx - 1.0}] $yb
+        set key "$r $yb"
+        if {![info exists linestart($key)]} { set linestart($key) [expr {$cx - 1.3}] }
+        if {![info exists rowstart($r)]} { set rowstart($r) [expr {$cx - 1.3}] }
 
         # top plate out to the right, down to its line
         set yt [linefor $r $top]
@@ -355,6 +375,8 @@ for {set r 0} {$r <= $caprows} {incr r} {
         rect metal6 [expr {$cx + $topm - 0.8}] [expr {$yt - 0.82}] [expr {$xl + 0.63}] [expr {$yt + 0.82}]
         square via5 $xl $yt 0.62
         stack 3 5 $xl $yt
+        set key "$r $yt"
+        if {![info exists linestart($key)]} { set linestart($key) [expr {$xl - 0.3}] }
         set capxmax [expr {max($capxmax, $xl + 1.0)}]
     }
 }
@@ -418,8 +440,14 @@ proc place_unit {unit body x y} {
     lassign $nets dnet gnet snet
     set pins {}
 
-    # gate up out of the ring
+    # gate pads out of the ring, one of them up to metal4
     set xg [expr {$nf == 1 ? $xd0 + $p / 2.0 : $xd0 + 1.5 * $p}]
+    set ygb [expr {2 * $yc - $yg}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set xi [expr {$xd0 + ($i + 0.5) * $p}]
+        vwire metal2 $xi $yg [expr {$yg + 0.5}] 0.2
+        vwire metal2 $xi [expr {$ygb - 0.5}] $ygb 0.2
+    }
     vwire metal2 $xg $yg [expr {$yg + 0.6}] 0.2
     stack 2 4 $xg [expr {$yg + 0.6}]
     lappend pins [list $gnet $xg [expr {$yg + 0.6}]]
@@ -551,7 +579,10 @@ foreach net $trunkorder {
     if {[info exists caplines($net)]} {
         foreach line $caplines($net) {
             lassign $line y r
-            hwire metal3 [expr {$arrayx - 5.6}] [expr {$tx + 0.2}] $y 0.3
+            set x1 $rowstart($r)
+            set key "$r $y"
+            if {[info exists linestart($key)]} { set x1 $linestart($key) }
+            hwire metal3 $x1 [expr {$tx + 0.2}] $y 0.3
             via 3 $tx $y
             lappend ys $y
         }

@@ -17,6 +17,7 @@ view.set_config("text-visible", "false")
 view.load_layout(gds, True)
 layers = [
     (31, 0, "#c8e6c9", "NWell"),
+    (14, 0, "#ffcdd2", "pSD"),
     (1, 0, "#66bb6a", "Activ"),
     (5, 0, "#e53935", "GatPoly"),
     (8, 0, "#1e88e5", "Metal1"),
