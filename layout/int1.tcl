@@ -183,11 +183,11 @@ proc vwire {layer x y1 y2 w} {
 }
 
 # ---------------------------------------------------------------- device cells
-# Each size is generated once by the kit's generator into a scratch cell. The generator is
-# run one cell at a time, with a guard ring, gate contacts at both ends and vias on every
-# contact. Narrow devices get vias on half their source and drain length, which keeps the
-# second metal of the drain and source clear of the gate pads. Label positions and the ring
-# are read back from the generated cell.
+# Each size is generated once by the kit's generator into a scratch cell, one cell at a
+# time, with the gates joined by a bar at the top and vias on every source and drain
+# contact. Devices get no guard ring: the ring's first metal closes over the gate, and its
+# second-metal crossing lands too close to the drain and source. Each row has a tap strip of
+# its own instead. Label positions are read back from the generated cell.
 
 load int1_scratch
 array set cellof {}
@@ -201,14 +201,11 @@ proc devcell {type w l nf} {
     dict set params w $w
     dict set params l $l
     dict set params nf $nf
-    dict set params guard 1
+    dict set params guard 0
     dict set params conn_gates 1
-    dict set params botc 1
+    dict set params botc 0
     dict set params topc 1
-    if {$w < 2.5} {
-        dict set params viasrc 50
-        dict set params viadrn 50
-    }
+    dict set params viagate 0
     load int1_scratch
     box values 0 0 0 0
     set inst "g[array size cellof]"
@@ -230,8 +227,6 @@ proc devcell {type w l nf} {
     dict set info yg [expr {max($yg, 2 * [dict get $info yc] - $yg)}]
     findlabel $slabel
     dict set info pitch [expr {[lindex [box values] 0] - [dict get $info xd0]}]
-    set fb [property FIXED_BBOX]
-    dict set info ring $fb
     load int1_scratch
     set cellof($key) $info
     return $info
@@ -402,14 +397,14 @@ set tpitch 1.0
 
 # ---------------------------------------------------------------- device rows
 # Every unit brings three pins up to metal4: the drain on a metal3 strap (or a stub for a
-# single finger), the gate above the ring and the source on a metal3 strap. Each row is
+# single finger), the gate above the bar and the source on a metal3 strap. Each row is
 # followed by a channel of metal5 tracks, one a net, and every track runs left to the
 # net's metal4 trunk between the array and the rows.
 
 set devx0 [expr {$tx0 + [llength $trunkorder] * $tpitch + 4.0}]
 set rowy [expr {$arrayy - 5.0}]
 set trackpitch 0.8
-set gap 1.0
+set gap 2.4
 array set tracks {}
 set unitcount 0
 
@@ -440,31 +435,23 @@ proc place_unit {unit body x y} {
     lassign $nets dnet gnet snet
     set pins {}
 
-    # gate pads out of the ring, one of them up to metal4
+    # gate bar up to metal4
     set xg [expr {$nf == 1 ? $xd0 + $p / 2.0 : $xd0 + 1.5 * $p}]
-    set ygb [expr {2 * $yc - $yg}]
-    for {set i 0} {$i < $nf} {incr i} {
-        set xi [expr {$xd0 + ($i + 0.5) * $p}]
-        vwire metal2 $xi $yg [expr {$yg + 0.5}] 0.2
-        vwire metal2 $xi [expr {$ygb - 0.5}] $ygb 0.2
-    }
-    vwire metal2 $xg $yg [expr {$yg + 0.6}] 0.2
-    stack 2 4 $xg [expr {$yg + 0.6}]
-    lappend pins [list $gnet $xg [expr {$yg + 0.6}]]
+    set ytop [expr {$yg + 0.7}]
+    vwire metal1 $xg $yg $ytop 0.2
+    stack 1 4 $xg $ytop
+    lappend pins [list $gnet $xg $ytop]
 
     if {$nf == 1} {
-        # single finger: stubs out to the side
+        # single finger: second-metal stubs out to the side, up to metal4 at their ends
         set xs [expr {$xd0 + $p}]
-        square via2 $xd0 $yc 0.2
-        rect metal3 [expr {$xd0 - 0.1}] [expr {$yc - 0.2}] [expr {$xd0 + 0.1}] [expr {$yc + 0.2}]
-        hwire metal3 [expr {$xd0 - 0.6}] $xd0 $yc 0.3
-        via 3 [expr {$xd0 - 0.6}] $yc
-        square metal3 [expr {$xd0 - 0.6}] $yc 0.4
+        hwire metal1 [expr {$xd0 - 0.6}] $xd0 $yc 0.2
+        hwire metal1 $xs [expr {$xs + 0.6}] $yc 0.2
+        hwire metal2 [expr {$xd0 - 0.6}] $xd0 $yc 0.2
+        stack 2 4 [expr {$xd0 - 0.6}] $yc
         lappend pins [list $dnet [expr {$xd0 - 0.6}] $yc]
-        square via2 $xs $yc 0.2
-        rect metal3 [expr {$xs - 0.1}] [expr {$yc - 0.2}] [expr {$xs + 0.1}] [expr {$yc + 0.2}]
-        hwire metal3 $xs [expr {$xs + 0.6}] $yc 0.3
-        via 3 [expr {$xs + 0.6}] $yc
+        hwire metal2 $xs [expr {$xs + 0.6}] $yc 0.2
+        stack 2 4 [expr {$xs + 0.6}] $yc
         lappend pins [list $snet [expr {$xs + 0.6}] $yc]
     } else {
         # drain strap above the centre, source strap below
@@ -506,7 +493,7 @@ foreach {title body units} $rows {
     set top $rowy
     set placed {}
     foreach unit $units {
-        lassign [place_unit $unit $body $x $rowy] info xo yo pins
+        lassign [place_unit $unit $body $x [expr {$rowy + 1.4}]] info xo yo pins
         lassign [dict get $info ext] ex1 ey1 ex2 ey2
         lappend placed [list $info $xo $yo]
         set rowpins [concat $rowpins $pins]
@@ -514,19 +501,19 @@ foreach {title body units} $rows {
         set top [expr {max($top, $yo + $ey2)}]
     }
 
-    # body tap at the ring of the first unit
-    lassign [lindex $placed 0] info xo yo
-    lassign [dict get $info ring] rx1 ry1 rx2 ry2
-    set bx [expr {$xo + $rx1}]
-    set by [expr {$yo + ($ry1 + $ry2) / 2.0}]
-    hwire metal1 [expr {$bx - 1.8}] $bx $by 0.3
-    stack 1 4 [expr {$bx - 1.6}] $by
-    lappend rowpins [list $body [expr {$bx - 1.6}] $by]
+    # tap strip under the row, tied at its left end
+    set type [dict get [lindex [lindex $placed 0] 0] type]
+    set tap [expr {$type eq "p" ? "nsubdiff" : "psubdiff"}]
+    set tapy [expr {$rowy + 0.5}]
+    set tapx [expr {$devx0 - 2.0}]
+    hwire $tap $tapx [expr {$x - $gap}] $tapy 0.6
+    hwire ${tap}cont [expr {$tapx + 0.15}] [expr {$x - $gap - 0.15}] $tapy 0.3
+    stack 1 4 [expr {$tapx + 0.6}] $tapy
+    lappend rowpins [list $body [expr {$tapx + 0.6}] $tapy]
 
     # one well for a PMOS row
-    if {[dict get $info type] eq "p"} {
-        lassign [dict get [lindex [lindex $placed 0] 0] ext] ex1 ey1
-        rect nwell [expr {$devx0 - 0.2}] $rowy [expr {$x - $gap + 0.2}] $top
+    if {$type eq "p"} {
+        rect nwell [expr {$tapx - 0.5}] [expr {$rowy - 0.3}] [expr {$x - $gap + 0.5}] [expr {$top + 0.3}]
     }
 
     # channel above the row
