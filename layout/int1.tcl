@@ -542,7 +542,7 @@ foreach {title body units} $rows {
         lappend tracks($net) [list $trackat($net) $xmax($net)]
     }
     set rowy [expr {$chy + [llength $order] * $trackpitch + 1.5}]
-    puts "row $rowindex ($title): [llength $units] units, [llength $order] tracks, top at $rowy um"
+    puts "row $rowindex ($title): [llength $units] units, [llength $order] tracks, top at [format %.2f $rowy] um"
     incr rowindex
 }
 
