@@ -1,5 +1,8 @@
 # Integrator 1 layout picture
 
+# Usage: int1_png.py LAYOUT.gds OUT.png [x1 y1 x2 y2 [width]]
+# doc/int1_layout.png is made with: $PYTHON_EXE layout/int1_png.py build/layout/int1.gds doc/int1_layout.png
+
 import sys
 
 import klayout.db as db
