@@ -31,7 +31,7 @@ build: tools $(VENV)/ready $(DWA_COSIM)
 
 # run the whole modulator at 27 C and 1.2 V
 # mk/typ.toml repeats the two benches with looser time limits than CI, so that a loaded machine
-# still finishes. Both take about 35 minutes together (doc/notes/cpu_time.rst).
+# still finishes. Both take about 47 minutes together (doc/notes/cpu_time.rst).
 typ: build
 	$(SIGNOFF) sim mk/typ.toml mod_dc --corner tt --at vin=0 --out build/typ/dc
 	$(SIGNOFF) sim mk/typ.toml mod_sine --corner tt --out build/typ/sine

@@ -34,7 +34,8 @@ cinn vinn 0 5p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-set xtrtol=7
+* Keep trtol at 3 here. At 7 this deck stopped with timestep too small during flash decisions.
+set xtrtol=3
 run
 
 * record the codes for the post step

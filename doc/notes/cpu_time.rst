@@ -143,12 +143,12 @@ bench          cycles a run  runs  CPU min at tt  minutes  run at tt
 mod_dc         163.5         12    59             20       as above
 mod_overload   227.5         4     27             25       384 s, 0.00% FS (467 MOSFETs)
 startup        2 x 56        4     13             15       172 s, 6 cycles (467 MOSFETs)
-mod_sine       1043.5        1     31             75       stops at cycle 937, 1581 s
+mod_sine       1043.5        1     42             75       2510 s, 59.81 dB, xtrtol 3
 =============  ============  ====  =============  =======  ====================================
 
 The CPU minutes take 1.8 s a cycle at every corner, which only the tt runs confirm. With the
-partial benches (about 45 CPU minutes), a whole sign-off run then needs about 175 CPU minutes,
+partial benches (about 45 CPU minutes), a whole sign-off run then needs about 186 CPU minutes,
 against the 150 that a 120-minute CI run on 2 cores allows. Each limit in ``minutes`` is about
 twice the time at tt, for a loaded machine and the slow corners. ``make typ`` runs mod_dc at
-vin = 0 and mod_sine, which need about 35 minutes together at 1.75 s a cycle. mod_sine does not
-give its figure yet, because it stops with "timestep too small" (see the note on that failure).
+vin = 0 and mod_sine, about 47 minutes together. mod_sine runs with ``xtrtol=3``, because at 7 it
+stopped with "timestep too small" (see the note on that failure).

@@ -30,9 +30,10 @@ stop, cut to 180 cycles, ran through cycle 169 both with the NMOS keepers back i
 (139681 iterations, 304 s) and with trtol 1 (271009 iterations, 570 s). Either change moves the
 whole trajectory, so neither run names the cause, and the third stop came with the keepers back.
 
-Open
-----
+Fix
+---
 
-The comparator keeps its NMOS keepers, which removes a floating node but did not cure the stop.
-Two whole mod_sine runs of the final netlist were started with trtol 1 and with trtol 3 (see the
-CPU note for how far they got).
+mod_sine sets ``xtrtol=3``, and the other modulator decks keep 7. The final netlist then ran
+through (``signoff sim signoff/gazrel.toml mod_sine --corner tt`` with this setting): 59.81 dB
+SNDR in 2510 s of CPU, 2.40 s a cycle. A run with trtol 1 had not finished after 46 minutes and
+was stopped. The comparator keeps its NMOS keepers.
