@@ -1,13 +1,14 @@
 # Gazrel
 
 SIGNOFF ?= signoff
+RUN ?= make $@ on commit $(shell git rev-parse --short HEAD 2>/dev/null)
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # post steps of the benches run python3 from the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build typ test pytest signoff tools clean layout
+.PHONY: all build typ corners crossings test pytest signoff tools clean layout
 
 all: build
 
@@ -35,6 +36,26 @@ build: tools $(VENV)/ready $(DWA_COSIM)
 typ: build
 	$(SIGNOFF) sim mk/typ.toml mod_dc --corner tt --at vin=0 --out build/typ/dc
 	$(SIGNOFF) sim mk/typ.toml mod_sine --corner tt --out build/typ/sine
+
+# whole modulator and flash mismatch at the four corners, outside CI
+# mod_sine runs at every corner, so this takes about an hour on 8 cores.
+corners: build
+	rm -rf build/corners
+	$(SIGNOFF) sim mk/corners.toml mod_dc --out build/corners/dc
+	$(SIGNOFF) sim mk/corners.toml mod_sine --out build/corners/sine
+	$(SIGNOFF) sim mk/corners.toml comp_offset --corner tt --samples 30 --out build/corners/offset
+	python3 doc/make_runs.py --title "Corner figures" build/corners/dc/spec/values.csv \
+	  build/corners/sine/spec/values.csv build/corners/offset/spec/values.csv \
+	  "$(RUN)" > doc/corners.rst
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: build
+	rm -rf build/crossings
+	for bench in clkgen_timing int1_step int1_loop int2_loop comp_offset; do \
+	  $(SIGNOFF) sim mk/crossings.toml $$bench --samples 0 --out build/crossings/$$bench || exit 1; \
+	done
+	python3 doc/make_runs.py --title "Crossing figures" build/crossings/*/spec/values.csv \
+	  "$(RUN)" > doc/crossings.rst
 
 # draw integrator 1 with the kit's device generators; make layout also signs it off alone
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
