@@ -63,9 +63,8 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - serious
      - The modulator is to stay under 400 MOSFETs and 250 time points a cycle, with one DAC
        driver for both integrators and bisection for mismatch runs. 20 cycles were timed first.
-       Not met yet: the first cut has 495 MOSFETs and costs about 7 s a cycle, so mod_sine
-       needs about two hours and times out in CI, which took 65.6 minutes. It stays on the
-       pending list.
+       Not met yet: the modulator has about 520 MOSFETs and a cycle costs about 1.8 s at tt
+       (row 23). Both stay on the pending list.
      - ``doc/notes/cpu_time.rst``, CI wall time
    * - 8
      - Seven StrongARM signal pairs put about 19 fC of kickback on y2 at each evaluation, and the
@@ -152,7 +151,7 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - serious
      - ``startup`` ramps the supply over 12 cycles with reset low, starts the CMFB line of each
        integrator at 0 V in one run and at the supply in the other, counts from the release of
-       reset to the last cycle with either common mode outside 20 mV, and watches 64 cycles.
+       reset to the last cycle with either common mode outside 20 mV, and watches 40 cycles.
        The common mode is read at the end of each phase 2, where the CMFB refreshes.
      - ``startup`` (``settle_cycles_cmfb_low``, ``settle_cycles_cmfb_high``)
    * - 22
@@ -162,3 +161,66 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
        in both phases. The project's rows ``ota1_cm_pm``, ``ota1_cm_hold_pm``, ``ota2_cm_pm``
        and ``ota2_cm_hold_pm`` hold each to 55 degrees at every corner.
      - ``int1_loop``, ``int2_loop`` (``cm_pm_deg``, ``cm_hold_pm_deg``)
+   * - 23
+     - One CI run simulates about 4,560 whole-modulator cycles. At 7 s a cycle (495 MOSFETs, 377
+       accepted time points a cycle) CI took 446 CPU-minutes and mod_sine timed out, and a 2-core
+       machine would pass the 120-minute CI limit.
+     - serious
+     - The modulator decks set their largest step (1 ns) instead of inheriting the 0.2 ns print
+       step, restore the truncation factor that ngspice lowers to 1 for XSPICE decks (7, and 3 for
+       mod_sine, which stopped with "timestep too small" at 7), and the DWA bridges carry real gate
+       delays. A cycle costs about 1.75 s at tt on 481 MOSFETs, still over the 1.3 s and 400
+       MOSFET budgets, so the whole run still needs more than 150 CPU-minutes. Both stay pending.
+     - ``doc/notes/cpu_time.rst``, ``doc/notes/device_budget.rst``, CI CPU-minutes
+   * - 24
+     - The loop bench instantiated ``int1_core``, which is not a sign-off cell, so its phase
+       margins would run on a schematic once integrator 1 is drawn.
+     - serious
+     - ``int1`` brings out oap, oan, cmd and cmg, the top joins them, and ``int1_loop`` and
+       ``int1_step`` instantiate ``int1`` itself.
+     - ``int1_loop``, ``int1_step``
+   * - 25
+     - A layout fault that couples a phase line into a summing node nets no charge between the two
+       p2e falls that ``int1_step`` compares, so it would not be caught.
+     - minor
+     - Not built as a coupling fault yet, because the extracted residual still fails. The planted
+       layout fault packs the capacitor units too close, and DRC catches it.
+     - ``signoff/int1.toml`` fault ``int1_unit_gap``
+   * - 26
+     - At ss_cold the input transmission gates are near threshold at mid-rail, and the bottom
+       plates end phase 1 about 40 mV from the input.
+     - serious
+     - Each input unit is one NMOS switch whose gate comes from a bootstrapped driver, one a side
+       (``spice/bootstrap.sp``), with Ron x Cs at most 0.095 ns over 0.4 V to 0.8 V at ss_cold.
+       A gate-to-top-plate transient of 1.53 V in the bootstrap at ff_cold stays open.
+     - ``int1_step`` at every corner, ``doc/notes/int1_corners.rst``
+   * - 27
+     - At ss_hot the top plates and summing nodes recover from the p2e edge with a 1.5 ns time
+       constant, twice what the loop crossing gives.
+     - serious
+     - A shorter, wider OTA1 input pair, a wider cascode bias diode, smaller CMFB capacitors and
+       twice as wide DAC switches. The time constant is now 0.95 ns to 0.98 ns, which gives 7.0
+       time constants in the window, with a slower 1.1 ns tail over the last 2 ns.
+     - ``int1_step`` (``int1_residual``)
+   * - 28
+     - vcmi sagged at start-up and recovered over about 14 cycles.
+     - serious
+     - vcmi now comes from a source follower on its own mirror and replica diode. The sag that
+       remains comes from integrator 1 leaving reset with its output common mode near 1.05 V,
+       which the CMFB brings down over about 10 cycles. It stays pending.
+     - ``int1_step``, ``startup``
+   * - 29
+     - The integration window was 6.26 ns at ss_hot with an exact 50% clock, against 6.7 ns, and
+       at 49% duty phase 2 has only 7.66 ns.
+     - serious
+     - The lead stages of the clock generator delay only the opening edge, the NOR gates are
+       stronger, and phase 2 ends 0.3 ns to 0.5 ns after the falling clock edge. The window is
+       at least 7.05 ns at 49% duty at every corner, and ``clkgen_timing`` runs at 49, 50 and
+       51% duty.
+     - ``clkgen_timing`` (``clock_window``, ``clock_gap``, ``clock_lead``)
+   * - 30
+     - A DAC driver that precharges its output in phase 1 leaves the output of an unselected
+       element floating through the whole of phase 2, where leakage at 95 C can discharge it.
+     - serious
+     - The DAC drivers stay static gates.
+     - ``doc/notes/device_budget.rst``

@@ -10,7 +10,7 @@ block         MOSFETs  note
 int1          104      66 switches, 26 OTA1, 12 CMFB
 int2          104      66 switches, 26 OTA2, 12 CMFB
 comparator    7 x 21
-dacdrv        70       was 84, precharged gates in place of static NAND and NOR
+dacdrv        84       static NAND and NOR gates
 clkgen        50
 bias          6
 ============  =======  =========================================
@@ -21,7 +21,9 @@ Attempts
 Two cuts were tried inside the comparator and the DAC driver, without touching their ports.
 
 #. Each gate of the DAC driver is precharged by its clock and evaluates through the series pair
-   that it had before (-14 devices, kept). sel settles 3 ns after the comparators fire and p2
+   that it had before (-14 devices, dropped again). The output of an unselected element then
+   floats at its rest level through the whole of phase 2 (7.8 ns), where the leakage of the
+   off series pair at 95 C can discharge the PMOS switch gates, so the static gates came back. sel settles 3 ns after the comparators fire and p2
    rises about 7.8 ns after them, so sel changes only while the gate rests. The clock edges of
    the outputs go through the same devices as before, and clkgen_timing at tt gave a gap of
    449 ps, a lead of 224 ps and a window of 6.823 ns, against 445 ps, 225 ps and 6.821 ns with

@@ -64,11 +64,16 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilato
 `signoff`, the project's sign-off tool. On a fresh machine these two commands set up and run it:
 
     make typ     # the whole modulator at 27 C and 1.2 V: mean code at 0 V, then SNDR
-    make test    # unit tests, then signoff run on every configuration, then the open items
+    make test    # unit tests, layout, then signoff run on every configuration, then the open items
 
-`make typ` takes about two hours, most of it in the 1040-cycle SNDR run. `make test` takes
-longer than an hour on 8 cores (see `doc/signoff_runs.rst`). A missing tool, kit or library
-stops either target with a message that names it.
+`make typ` takes about 50 minutes, most of it in the 1044-cycle SNDR run (about 1.8 s of CPU a
+cycle, `doc/notes/cpu_time.rst`). `make test` takes about an hour on 8 cores (see
+`doc/signoff_runs.rst`). A missing tool, kit or library stops either target with a message that
+names it. Three more targets run outside CI:
+
+    make layout     # draw integrator 1 in Magic, then sign it off alone (signoff/int1.toml)
+    make corners    # mod_dc and mod_sine at the four corners, 30-sample flash mismatch, doc/corners.rst
+    make crossings  # each block's shortest bench at the crossings of the ranges, doc/crossings.rst
 
 `signoff run` prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in `signoff/pending`, which
@@ -92,8 +97,18 @@ unchanged (`signoff/gazrel.limits.toml`) and adds the project's own rows:
 | `clock_lead` | lead of the early phases when they open | at least 100 ps |
 | `clock_window` | integration window of phase 2 | at least 6.7 ns |
 
-One planted fault, `tests/faults/clkgen_no_replica.patch`, starts phase 1 from the p2 line
+The three clock rows hold at 49, 50 and 51% clock duty, because the datasheet allows 50 +- 1%.
+
+Integrator 1 is drawn by `layout/int1.tcl` and has its own configuration, `signoff/int1.toml`
+(kind analog), which includes the locked `signoff/int1.limits.toml` and judges DRC, LVS and
+`int1_residual` on the extracted netlist at every corner. The layout is still of an earlier
+netlist, so LVS and the extracted residual stand on the pending list, and `signoff/gazrel.toml`
+simulates the schematic of integrator 1 with its estimated wire loads until the layout matches.
+
+Two faults are planted. `tests/faults/clkgen_no_replica.patch` starts phase 1 from the p2 line
 instead of the DAC-gate replica, and `clock_gap` must catch it.
+`tests/faults/int1_unit_gap.patch` packs the capacitor units of integrator 1 too close, and DRC
+must catch it.
 
 The DWA core is simulated as zero-delay RTL with explicit path delays in its bridges (see
 `spice/dwa_cosim.sp`), so it draws no supply current in `mod_dc`. Its stdcell netlist, the
@@ -104,13 +119,15 @@ self-checking bench, the reset test and the flow are not built yet and stand on 
 | path | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `gazrel.sp` |
+| `layout/int1.tcl` | Magic script that draws integrator 1, and `layout/int1_png.py` for its picture |
 | `rtl/dwa.sv` | DWA logic |
 | `spice/dwa_cosim.v`, `spice/dwa_cosim.sp` | d_cosim wrapper and its bridges |
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/` | code, spectrum and start-up measurements of the bench records |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `mk/` | make fragments: the DWA library, and `typ.toml` for the runs of `make typ` |
+| `mk/` | make fragments: the DWA library, and the configurations of `make typ`, `make corners` and `make crossings` |
 | `tests/` | unit tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/signoff_runs.rst` | figures of a whole sign-off run at every corner, written by `doc/make_runs.py` |
+| `doc/int1_layout.png` | picture of the integrator 1 layout, written by `layout/int1_png.py` |
 | `doc/design_review.rst` | review findings and the runs that cover them |
 | `doc/notes/` | design failures met on the way, with cause and fix |
