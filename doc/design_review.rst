@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan of Gazrel was reviewed against the specification before any circuit was designed, and
-twice more by reading the plan alone. Each row gives a case that failed on paper, how serious it
+twice more by reading the plan alone. Rows 23 to 30 come from a review of the first whole
+modulator, which ran int1_step at three corners with its inner nodes saved, and from the work that
+followed. Rows 31 to 34 come from a review of the bootstrapped switch by a reviewer given only the
+specification and the block's plan, who simulated the block on its own. Each row gives a case that failed on paper, how serious it
 is, what was changed, and the test or run that now covers it. "Pending" means the part that
 carries the fix is not built yet and the case stands in ``signoff/pending``.
 
@@ -224,3 +227,33 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - serious
      - The DAC drivers stay static gates.
      - ``doc/notes/device_budget.rst``
+   * - 31
+     - At every rising edge of p1 the bootstrap's bottom plate rises before its gate, so the top
+       plate reaches 1.57 V and its top device and charge device see 1.57 V for about 77 ps at
+       ff_cold (1.43 V at tt), beyond the 1.32 V of the lv devices.
+     - serious
+     - Open. Holding the bottom plate at vss until the top device conducts (a stronger charge
+       device driven from p1 through three inverters) brought it to 1.38 V in the review's
+       simulation, at 6 more devices a bootstrap. Stays pending.
+     - ``bootstrap_stress`` in ``signoff/pending``
+   * - 32
+     - At turn-off the gate discharged through 0.5 um, so at ss_cold it was still 1.27 V 0.2 ns
+       after p1 fell, and the input switch was on while the reference drove the bottom plate.
+     - serious
+     - The discharge device is 2 um and its cascode 4 um; the review's simulation gave 0.19 V at
+       0.2 ns, and Ron x Cs rose to 107 ps (124 ps with fast capacitors), within 0.15 ns.
+     - ``int1_step``, ``int1_loop`` and ``int2_loop`` at every corner
+   * - 33
+     - The clock couples the bootstrap's control node to 1.37 V at ff_cold, about 4% over the
+       supply.
+     - minor
+     - Open, with ``bootstrap_stress``: a few fF from the control node to vdd is the proposed
+       fix, not simulated.
+     - ``bootstrap_stress`` in ``signoff/pending``
+   * - 34
+     - From a discharged boost capacitor, the first phase 1 after power-up reaches only 0.11 V of
+       gate, so its sample is lost.
+     - minor
+     - None needed: the modulator discards the cycles after reset (mod_dc and mod_sine settle
+       for 32 and 16 cycles), and the switch recovers on the next cycle.
+     - ``mod_dc``, ``mod_sine``
