@@ -2,6 +2,7 @@
 
 .include spice/ota2.sp
 .include spice/cmfb.sp
+.include spice/bootstrap.sp
 
 .subckt int2 y1p y1n vrefp vrefn vcm vcmi ib y2p y2n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb vdd vss
 xcore y1p y1n vrefp vrefn vcm vcmi ib y2p y2n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb y2p y2n cmfb cmfb vdd vss int2_core
@@ -48,20 +49,16 @@ xcsp6a bpp6 topp cap_cmim w=3.48u l=3.48u ; 18.75 fF half unit
 xcsp6b bpp6 topp cap_cmim w=3.48u l=3.48u ; 18.75 fF half unit
 
 * P-side sampling switches
-xsap0_n bpp0 p1 y1p vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap0_p bpp0 p1b y1p vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap1_n bpp1 p1 y1p vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap1_p bpp1 p1b y1p vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap2_n bpp2 p1 y1p vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap2_p bpp2 p1b y1p vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap3_n bpp3 p1 y1p vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap3_p bpp3 p1b y1p vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap4_n bpp4 p1 y1p vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap4_p bpp4 p1b y1p vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap5_n bpp5 p1 y1p vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap5_p bpp5 p1b y1p vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap6_n bpp6 p1 y1p vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsap6_p bpp6 p1b y1p vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
+* A plain transmission gate is near threshold at mid-rail at ss_cold, so each switch is one
+* NMOS on a bootstrapped gate.
+xbs_p y1p gy1p p1 p1b vdd vss bootstrap
+xsap0 bpp0 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsap1 bpp1 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsap2 bpp2 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsap3 bpp3 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsap4 bpp4 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsap5 bpp5 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsap6 bpp6 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
 
 * P-side DAC switches
 xdpp0 bpp0 selpb0 vrefp vdd sg13_lv_pmos w=1u l=0.13u ; 1.5 kohm, 0.1 ns on 75 fF
@@ -96,20 +93,16 @@ xcsn6a bpn6 topn cap_cmim w=3.48u l=3.48u ; 18.75 fF half unit
 xcsn6b bpn6 topn cap_cmim w=3.48u l=3.48u ; 18.75 fF half unit
 
 * N-side sampling switches
-xsan0_n bpn0 p1 y1n vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan0_p bpn0 p1b y1n vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan1_n bpn1 p1 y1n vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan1_p bpn1 p1b y1n vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan2_n bpn2 p1 y1n vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan2_p bpn2 p1b y1n vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan3_n bpn3 p1 y1n vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan3_p bpn3 p1b y1n vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan4_n bpn4 p1 y1n vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan4_p bpn4 p1b y1n vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan5_n bpn5 p1 y1n vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan5_p bpn5 p1b y1n vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan6_n bpn6 p1 y1n vss sg13_lv_nmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
-xsan6_p bpn6 p1b y1n vdd sg13_lv_pmos w=1u l=0.13u ; pair passes y1 at mid-rail, 8 kohm against 37.5 fF
+* A plain transmission gate is near threshold at mid-rail at ss_cold, so each switch is one
+* NMOS on a bootstrapped gate, as on the P side.
+xbs_n y1n gy1n p1 p1b vdd vss bootstrap
+xsan0 bpn0 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsan1 bpn1 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsan2 bpn2 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsan3 bpn3 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsan4 bpn4 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsan5 bpn5 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsan6 bpn6 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
 
 * N-side DAC switches
 xdpn0 bpn0 selnb0 vrefp vdd sg13_lv_pmos w=1u l=0.13u ; 1.5 kohm, 0.1 ns on 75 fF
@@ -150,5 +143,7 @@ cw_y2p y2p vss 20f ; estimated wire load, run to seven comparators
 cw_y2n y2n vss 20f ; estimated wire load, run to seven comparators
 cw_y1p y1p vss 10f ; estimated wire load
 cw_y1n y1n vss 10f ; estimated wire load
+cw_gy1p gy1p vss 5f ; estimated wire load
+cw_gy1n gy1n vss 5f ; estimated wire load
 
 .ends int2_core

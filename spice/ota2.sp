@@ -11,10 +11,12 @@ xbp_n vbpc vbcm vss vss sg13_lv_nmos w=7.35u l=1u ng=2 ; 10.6 uA, two fingers of
 xbp_d vbpc vbpc vdd vdd sg13_lv_pmos w=0.45u l=0.3u ; sets vbpc near 0.4 V
 
 * replica of a sink slice
-* Two fingers of the sinks at their own drain voltage, so vbcm lands within 1 mV of the gate
-* that the sinks need at 0.6 V out, and the CMFB can be referred to it.
-xbn_p vbnc ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 10 uA
-xbn_d vbnc vbnc vss vss sg13_lv_nmos w=0.5u l=1.4u ; weak diode, replica drain near the fold nodes
+* Two fingers of the sinks at their own drain voltage, so vbcm lands near the gate that the
+* sinks need at 0.6 V out at every corner, and the CMFB can be referred to it. A copy of the
+* booster holds the replica drain at the fold node voltage. A fixed diode there left the
+* output common mode 11 mV to 26 mV from vcm at the slow and fast corners.
+xbn_p vbnc ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 10 uA, a booster load
+xbn_d vbnc rp_m vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ; a booster, holds the replica drain at the fold node voltage
 xrp_p rp_s ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 10 uA
 xrp_pc vbcm vbpc rp_s vdd sg13_lv_pmos w=8u l=0.5u ; one finger of the top cascode
 xrp_c vbcm vbnc rp_m vss sg13_lv_nmos w=2.67u l=0.3u ; passes the replica current
