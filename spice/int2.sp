@@ -52,13 +52,13 @@ xcsp6b bpp6 topp cap_cmim w=3.48u l=3.48u ; 18.75 fF half unit
 * A plain transmission gate is near threshold at mid-rail at ss_cold, so each switch is one
 * NMOS on a bootstrapped gate.
 xbs_p y1p gy1p p1 p1b vdd vss bootstrap
-xsap0 bpp0 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsap1 bpp1 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsap2 bpp2 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsap3 bpp3 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsap4 bpp4 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsap5 bpp5 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsap6 bpp6 gy1p y1p vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsap0 bpp0 gy1p y1p vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsap1 bpp1 gy1p y1p vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsap2 bpp2 gy1p y1p vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsap3 bpp3 gy1p y1p vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsap4 bpp4 gy1p y1p vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsap5 bpp5 gy1p y1p vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsap6 bpp6 gy1p y1p vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
 
 * P-side DAC switches
 xdpp0 bpp0 selpb0 vrefp vdd sg13_lv_pmos w=1u l=0.13u ; 1.5 kohm, 0.1 ns on 75 fF
@@ -96,13 +96,13 @@ xcsn6b bpn6 topn cap_cmim w=3.48u l=3.48u ; 18.75 fF half unit
 * A plain transmission gate is near threshold at mid-rail at ss_cold, so each switch is one
 * NMOS on a bootstrapped gate, as on the P side.
 xbs_n y1n gy1n p1 p1b vdd vss bootstrap
-xsan0 bpn0 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsan1 bpn1 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsan2 bpn2 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsan3 bpn3 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsan4 bpn4 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsan5 bpn5 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
-xsan6 bpn6 gy1n y1n vss sg13_lv_nmos w=1u l=0.13u ; boosted gate, Ron x Cs under 0.1 ns at ss_cold
+xsan0 bpn0 gy1n y1n vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsan1 bpn1 gy1n y1n vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsan2 bpn2 gy1n y1n vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsan3 bpn3 gy1n y1n vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsan4 bpn4 gy1n y1n vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsan5 bpn5 gy1n y1n vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
+xsan6 bpn6 gy1n y1n vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, about 1 kohm at ss_cold
 
 * N-side DAC switches
 xdpn0 bpn0 selnb0 vrefp vdd sg13_lv_pmos w=1u l=0.13u ; 1.5 kohm, 0.1 ns on 75 fF
