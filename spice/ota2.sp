@@ -13,8 +13,8 @@ xbp_d vbpc vbpc vdd vdd sg13_lv_pmos w=0.45u l=0.3u ; sets vbpc near 0.4 V
 * replica of a sink slice
 * Two fingers of the sinks at their own drain voltage, so vbcm lands near the gate that the
 * sinks need at 0.6 V out at every corner, and the CMFB can be referred to it. A copy of the
-* booster holds the replica drain at the fold node voltage. A fixed diode there left the
-* output common mode 11 mV to 26 mV from vcm at the slow and fast corners.
+* booster holds the replica drain at the fold node voltage. A fixed diode there did not follow
+* the fold nodes over the corners.
 xbn_p vbnc ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 10 uA, a booster load
 xbn_d vbnc rp_m vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ; a booster, holds the replica drain at the fold node voltage
 xrp_p rp_s ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 10 uA
