@@ -67,7 +67,7 @@ Open items
 ----------
 
 ``int1_step`` includes integrator 2 as a load on y1. With the 2 um switches it gives an
-``int1_residual`` of 0.389% at ss_cold (``/tmp/d/f1s_ss_cold``), against 0.400% before. With
+``int1_residual`` of 0.389% at ss_cold (``/tmp/d/f1s_ss_cold``), against 0.400% before, and 0.127% at tt (``/tmp/d/f1s_tt``, 0.116% before). With
 the 1 um switches it gave 0.268% at ss_hot (``/tmp/d/s1_ss_hot``), which was not rerun.
 
 ``int1_loop`` at ss_cold stops because its transient operating point fails ("timestep too
