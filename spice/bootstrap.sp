@@ -30,7 +30,7 @@ xctl_n ctl clk bot vss sg13_lv_nmos w=0.5u l=0.13u
 * discharge the gate while clk is low
 * The cascode keeps the discharge device within vdd while the gate sits above the supply. It is
 * wider than the discharge device, so its source stays up while the gate falls.
-xoff_c gate vdd off vss sg13_lv_nmos w=2u l=0.13u
-xoff_n off clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoff_c gate vdd off vss sg13_lv_nmos w=4u l=0.13u ; gate below 0.2 V within 0.2 ns of p1 falling
+xoff_n off clkb vss vss sg13_lv_nmos w=2u l=0.13u ; gate below 0.2 V within 0.2 ns of p1 falling
 
 .ends bootstrap

@@ -26,6 +26,7 @@ xrs_p sump rst vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; summing node to vcmi
 xrs_n sumn rst vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; summing node to vcmi
 xro_p y1p rst vcm vss sg13_lv_nmos w=1u l=0.13u ; output to vcm, slow is fine in reset
 xro_n y1n rst vcm vss sg13_lv_nmos w=1u l=0.13u ; output to vcm, slow is fine in reset
+xrc cmg rst vbcm vss sg13_lv_nmos w=0.5u l=0.13u ; CMFB line to its replica level, so it has a DC path in reset
 
 * integrating capacitors, P side
 xcip0 sump y1p cap_cmim w=7.02u l=7.02u ; 75 fF unit, top plate on the summing node

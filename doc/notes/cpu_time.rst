@@ -152,3 +152,12 @@ against the 150 that a 120-minute CI run on 2 cores allows. Each limit in ``minu
 twice the time at tt, for a loaded machine and the slow corners. ``make typ`` runs mod_dc at
 vin = 0 and mod_sine, about 47 minutes together. mod_sine runs with ``xtrtol=3``, because at 7 it
 stopped with "timestep too small" (see the note on that failure).
+
+After the corner repairs
+------------------------
+
+The bootstrapped input switches of both integrators, the reset switch of the CMFB line and the
+static DAC drivers (the precharged ones were dropped, see the device budget note) bring the
+modulator to 512 MOSFETs, counted in the subcircuits of ``spice/``. The cost of a cycle grows
+with the device count, so about 1.9 s a cycle is expected at tt; the CI run recorded in
+``doc/signoff_runs.rst`` gives the measured CPU-minutes and wall time.

@@ -206,3 +206,26 @@ Device count
 Integrator 1 has 53 MOSFETs and two bootstraps of 9, the CMFB 14 in each integrator and the
 bias block 9. Against the landed design that is 12 MOSFETs more in the modulator: 5 in
 integrator 1 with its bootstraps, 2 in each CMFB and 3 in the bias block.
+
+int1_loop at ss_cold after the clock generator change
+-----------------------------------------------------
+
+After the clock generator was changed so that phase 2 ends later (see the clock generator note)
+and the branches were merged, ``int1_loop`` at ss_cold stops before any figure: its first
+operating point fails, gmin and source stepping fail, and the transient operating point ends in
+"timestep too small" at node ibias. The same bench with the earlier clock generator gave the
+margins above. It passes at tt, ss_hot and ff_cold. Each attempt ran ``signoff sim
+signoff/gazrel.toml int1_loop --corner ss_cold`` on a copy of the merged tree.
+
+#. ``itl1=1000 gminsteps=50 srcsteps=50``, then ``gmin=1e-11``, then both, in the deck's
+   options: the operating point still failed.
+#. The clock input inverter with its earlier 1.2 um PMOS: the operating point converged, but
+   the output common mode ran 356 mV from vcm in the transient, so the bench stopped on its
+   check.
+#. A reset switch that ties the CMFB line of integrator 1 to vbcm, so the line has a DC path in
+   reset (kept, because it also shortens the common-mode recovery after reset): the operating
+   point still failed.
+
+The rows stay pending. The output common mode of integrator 1 after reset (near 1.05 V at
+ss_hot) and the CMFB line, which touches only capacitors and gates outside reset, are the next
+suspects.
