@@ -65,3 +65,7 @@ ff_cold    7.47 ns     7.78 ns     209 ps    165 ps      6.36 ns
 The phase edges still reach 224 ps at tt and 333 ps at ss_hot against the 100 ps budget, and
 the gap from the DAC gates to phase 1 still follows the DAC drivers, which turn off up to
 0.64 ns after p2 at ss_hot.
+
+Moving the end of phase 2 broke ``int1_step``, which stopped its transient 1 ns after its last
+cycle and then missed the last p2e fall (0.8 ns after the clock edge at ss_hot) with "the top
+case was not measured". The bench now runs 3 ns past its last cycle.

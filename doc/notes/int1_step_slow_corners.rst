@@ -1,6 +1,9 @@
 Integrator 1 step residual at the slow corners
 ==============================================
 
+The figures in this note are of the first integrator 1. The repaired design and its figures at
+every corner are in the note on integrator 1 at the four corners.
+
 ``benches/int1_step.sp`` runs integrator 1 with the clock generator, the DAC drivers and integrator
 2 (held in reset, so that its sampling capacitors load y1 in phase 1). The DAC code and the input
 are set cycle by cycle from the bench. After 16 cycles with u - v = 0 it measures four one-cycle
