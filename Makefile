@@ -51,11 +51,13 @@ corners: build
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build
 	rm -rf build/crossings
+	failed=""; \
 	for bench in clkgen_timing int1_step int1_loop int2_loop comp_offset; do \
-	  $(SIGNOFF) sim mk/crossings.toml $$bench --samples 0 --out build/crossings/$$bench || exit 1; \
-	done
+	  $(SIGNOFF) sim mk/crossings.toml $$bench --samples 0 --out build/crossings/$$bench || failed="$$failed $$bench"; \
+	done; \
 	python3 doc/make_runs.py --title "Crossing figures" build/crossings/*/spec/values.csv \
-	  "$(RUN)" > doc/crossings.rst
+	  "$(RUN)" > doc/crossings.rst || exit 1; \
+	test -z "$$failed" || { echo "crossings: a run gave no figure in$$failed" >&2; exit 1; }
 
 # draw integrator 1 with the kit's device generators; make layout also signs it off alone
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -229,3 +229,10 @@ signoff/gazrel.toml int1_loop --corner ss_cold`` on a copy of the merged tree.
 The rows stay pending. The output common mode of integrator 1 after reset (near 1.05 V at
 ss_hot) and the CMFB line, which touches only capacitors and gates outside reset, are the next
 suspects.
+
+The faster gate discharge of the bootstrap (design review row 32) moved the summing nodes of
+``int1_loop`` at ss_hot from 9.1 mV to 10.6 mV from vcmi, over the bench's 10 mV check, so no
+margin is measured there either (``signoff sim signoff/gazrel.toml int1_loop --corner ss_hot``
+on copies of commit 8b7c17f with and without the change). Without the reset switch of the CMFB
+line it read 10.3 mV. The discharge stays fast, because the input switch must be off before the
+references drive the bottom plates, and the rows stay pending.
