@@ -236,3 +236,18 @@ margin is measured there either (``signoff sim signoff/gazrel.toml int1_loop --c
 on copies of commit 8b7c17f with and without the change). Without the reset switch of the CMFB
 line it read 10.3 mV. The discharge stays fast, because the input switch must be off before the
 references drive the bottom plates, and the rows stay pending.
+
+At the crossings (``make crossings``, whose table in ``doc/crossings.rst`` has no int1_loop
+column because one of its runs stopped), the int1_loop run logs gave:
+
+==========  =======  ========  ==========  ==========
+corner      pm       hold pm   CM error    sum error
+==========  =======  ========  ==========  ==========
+ff_hot_low  none     none      7.6 mV      10.8 mV
+ss_bcs      none     none      7.6 mV      12.1 mV
+ff_wcs      90.8     75.0      4.8 mV      5.1 mV
+==========  =======  ========  ==========  ==========
+
+The first two miss the bench's 10 mV check on the summing nodes, as at ss_hot. Every other block
+held its rows at the three crossings (clock window at least 7.16 ns at 49% duty, int1_residual at
+most 0.21%, OTA2 margins at least 76.6 degrees).
