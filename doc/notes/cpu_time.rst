@@ -161,3 +161,7 @@ static DAC drivers (the precharged ones were dropped, see the device budget note
 modulator to 512 MOSFETs, counted in the subcircuits of ``spice/``. The cost of a cycle grows
 with the device count, so about 1.9 s a cycle is expected at tt; the CI run recorded in
 ``doc/signoff_runs.rst`` gives the measured CPU-minutes and wall time.
+
+The CI run on commit 8b7c17f (512 MOSFETs) took 72.3 minutes of wall time and 237 CPU-minutes
+on 8 cores, with mod_sine the longest single run at about 50 CPU-minutes; it gave 58.36 dB.
+This is over the 150 CPU-minutes that a 2-core CI machine allows, so ``cpu_budget`` stays pending.

@@ -28,35 +28,29 @@ Verilator.
 ## Results
 
 Every figure below comes from the schematic (junction areas from the kit, estimated wire loads),
-simulated in ngspice at tt, 27 C and 1.2 V. No layout is extracted yet and the model is not built
-yet. The run column names the run that made the figure.
+simulated in ngspice. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit 8b7c17f;
+the commits after it change only documents and the wording of the pending list.
+`doc/signoff_runs.rst` lists every figure of that run at every corner. The model is not built yet.
 
-| figure at tt | value | limit | run |
+| figure | tt | worst corner | limit |
 |---|---|---|---|
-| SNDR, -3 dBFS tone at 437.5 kHz, 1024 samples | 59.1 dB | at least 58 dB | long run (below) |
-| mean code error at vin = -0.2, 0, +0.2 V | 0.00, 0.10, 0.00 % FS | at most 2 % FS | CI |
-| supply current at vin = 0 (DWA core not counted) | 0.96 mA | at most 4.5 mA | CI |
-| start-up, CMFB lines from either extreme | 6 cycles | at most 32 cycles | CI |
-| OTA1 phase margin, phase 2 and phase 1 | 95.8, 78.2 deg | at least 55 deg | CI |
-| OTA1 common-mode loop margin, phase 2 and phase 1 | 93.6, 107.4 deg | at least 55 deg | CI |
-| integrator-1 residual, worst of four steps | 0.21 % | at most 0.5 % | CI |
-| OTA2 phase margin, phase 2 and phase 1 | 92.2, 77.4 deg | at least 55 deg | CI |
-| OTA2 common-mode loop margin, phase 2 and phase 1 | 91.8, 104.3 deg | at least 55 deg | CI |
-| comparator offset sigma, 30 samples, comparator 4 and 7 | 8.1, 10.6 mV | at most 15 mV | CI |
-| mean code error after overload, vin = 0.2 V | 0.00 % FS | at most 2 % FS | CI |
-| non-overlap, early-phase lead, integration window | 445 ps, 225 ps, 6.82 ns | 150 ps, 100 ps, 6.7 ns at least | CI |
+| SNDR, -3 dBFS tone, 1024 samples | 58.4 dB | tt only | at least 58 dB |
+| mean code error at vin = -0.2, 0, +0.2 V | 0.00, 0.10, 0.00 % FS | 0.20 % FS (ff_cold, 0 V) | at most 2 % FS |
+| supply current at vin = 0 (DWA core not counted) | 0.96 mA | tt only | at most 4.5 mA |
+| start-up, CMFB lines from either extreme | 7 cycles | 13 (ss_hot); ss_cold does not settle in 40 | at most 32 cycles |
+| OTA1 phase margin, phase 2 and phase 1 | 91.8, 69.7 deg | 85.8, 74.7 deg (ff_cold); none at ss_cold and ss_hot | at least 55 deg |
+| OTA1 common-mode loop margin, phase 2 and phase 1 | 90.7, 103.6 deg | as OTA1 | at least 55 deg |
+| integrator-1 residual, worst of four steps | 0.13 % | 0.40 % (ss_cold) | at most 0.5 % |
+| OTA2 phase margin, phase 2 and phase 1 | 92.1, 77.4 deg | 89.6 deg (ff_cold), 77.4 deg (tt) | at least 55 deg |
+| comparator offset sigma, 30 samples, comparator 4 and 7 | 8.4, 12.9 mV | tt only | at most 15 mV |
+| mean code error after overload, vin = 0.2 V | 0.00 % FS | 0.59 % FS (ss_cold) | at most 2 % FS |
+| integration window at 49% clock duty | 7.35 ns | 7.05 ns (ss_cold) | at least 6.7 ns |
 
-The slow corners miss several rows (integrator-1 residual, both loop benches' operating-point
-checks, start-up at ss_cold and the integration window), and the model, the DWA benches and the
-layout are not built yet. `signoff/pending` lists every open item with its reason.
-
-"CI" is the `signoff run` of `.ci/run` on a clean clone of commit d77993f, the last one before these
-figures were written in.
-`doc/signoff_runs.rst` lists its figures at every corner. The long run is ngspice on the mod_sine
-deck that `signoff sim mk/typ.toml mod_sine --corner tt` writes, run without a time limit (64
-minutes of CPU) with the options `reltol=1e-3 chgtol=1e-13 method=gear klu rshunt=1e12 itl4=30`,
-which differ from the configuration's by the charge tolerance. `make typ` repeats it with the
-configuration's options.
+At ss_cold and ss_hot the loop bench of integrator 1 gives no margin (its operating point fails
+at ss_cold, and its summing nodes sit 10.6 mV off at ss_hot against its 10 mV check), start-up at
+ss_cold does not settle, and the layout of integrator 1 is drawn from an earlier netlist, so its
+LVS and extracted residual are open. The model, the DWA benches and the datasheet are not built
+yet. `signoff/pending` lists every open item with its reason.
 
 ## Using it
 
@@ -67,7 +61,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilato
     make test    # unit tests, layout, then signoff run on every configuration, then the open items
 
 `make typ` takes about 50 minutes, most of it in the 1044-cycle SNDR run (about 1.8 s of CPU a
-cycle, `doc/notes/cpu_time.rst`). `make test` takes about an hour on 8 cores (see
+cycle, `doc/notes/cpu_time.rst`). `make test` took 72 minutes on 8 cores (237 CPU-minutes) (see
 `doc/signoff_runs.rst`). A missing tool, kit or library stops either target with a message that
 names it. Three more targets run outside CI:
 
