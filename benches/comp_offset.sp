@@ -30,7 +30,7 @@ xdec_vrefn vrefn 0 cap_cmim w=58u l=58u
 xdec_vcm vcm 0 cap_cmim w=58u l=58u
 
 * OTA2 in hold, feedback through Ci2 alone
-xota sumn sump y2p y2n cmfb vbcm ib2 vdd 0 ota2
+xota sumn sump y2p y2n cmfb vbcm ib2 0 vdd 0 ota2
 xcmfb y2p y2n vcm vbcm cmfb vdd 0 0 vdd vdd 0 cmfb cs=30f cc=15f
 xcip0 y2p sump cap_cmim w=3.48u l=3.48u
 xcip1 y2p sump cap_cmim w=3.48u l=3.48u

@@ -7,9 +7,10 @@ Gazrel int1_loop: integrator 1 settled, then its loop gains by Tian's method
 .csparam vhigh = {vdd}
 
 * Keep the solver settings that were checked against reltol 1e-5, whatever the configuration sets.
-* At reltol 1e-3 the settled output common mode moves by 5 mV at tt, half of the 10 mV check,
-* and with KLU at 1e-4 the first operating point fails at ss_cold.
-.option num_threads=1 reltol=1e-4 chgtol=1e-14 sparse
+* At reltol 1e-3 the settled output common mode moves by 5 mV at tt, half of the 10 mV check.
+* The sparse solver stopped finding the first operating point and the held phase 1 point at
+* ss_cold after the clock generator change, while KLU finds every point at the four corners.
+.option num_threads=1 reltol=1e-4 chgtol=1e-14 klu
 
 * supply and bias
 vdd_src vdd 0 {vdd}

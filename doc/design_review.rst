@@ -257,3 +257,27 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - None needed: the modulator discards the cycles after reset (mod_dc and mod_sine settle
        for 32 and 16 cycles), and the switch recovers on the next cycle.
      - ``mod_dc``, ``mod_sine``
+   * - 35
+     - The output reset switches of integrator 1 were NMOS with their source at vcm, nearly off at
+       the slow corners (1.9 Mohm at ss_cold), so integrator 1 left reset with its output common
+       mode near 0.83 V to 1.05 V and vcmi dipped for about eight cycles.
+     - serious
+     - 4 um PMOS switches gated by rstb; the output common mode is 0.626 V at ss_cold and
+       0.617 V at ss_hot at the end of the first cycle (doc/notes/int1_reset.rst).
+     - ``startup`` and ``int1_step`` at every corner
+   * - 36
+     - OTA1's and OTA2's cascode bias diodes and vbcm replicas hold each other off from a supply
+       ramp. At ss_cold vbcm of OTA2 fell to 0.09 V and start-up took 41 cycles.
+     - serious
+     - A 0.3 um by 1 um NMOS in each OTA pulls the cascode bias down in reset; ``startup`` gives
+       7 cycles at ss_cold.
+     - ``startup`` at every corner
+   * - 37
+     - In the first redraw of integrator 1 the bootstrapped gates ran through the trunks and
+       carried 79 fF each, so the boost collapsed and the extracted residual reached 13.4% at
+       ss_cold.
+     - serious
+     - The bootstrap nets stay beside their rows with the boost capacitors next to them (about
+       20 fF). The extracted residual is still 1.2% at ss_cold and 1.1% at ss_hot, and stays
+       pending with the attempts in doc/notes/int1_layout.rst.
+     - ``int1_step`` in ``signoff/int1.toml`` at every corner

@@ -8,77 +8,98 @@
 # One row a schematic device: name, type, finger width (um), length (um), fingers a unit,
 # units, drain gate source. A device's total width is finger width x fingers x units, so
 # the schematic's w and ng map to it directly. Bodies follow the row a unit is placed in.
+# Nets inside a subcircuit instance take the instance's name as a prefix (xota_foldp).
 
 set devices {
-    tail    p  5.0    1.0   8  4  tail      ib     vdd
-    inp     p  8.0    0.35  2  4  xota_foldn sumn  tail
-    inn     p  8.0    0.35  2  4  xota_foldp sump  tail
-    bd      p  4.0    1.0   2  1  ib        ib     vdd
-    bp_n    n  3.675  1.0   2  1  xota_vbpc vbcm   vss
-    bp_d    p  0.45   0.3   1  1  xota_vbpc xota_vbpc vdd
-    bn_p    p  4.0    1.0   2  1  xota_vbnc ib     vdd
-    bn_d    n  0.5    1.4   1  1  xota_vbnc xota_vbnc vss
-    rp_p    p  4.0    1.0   2  1  xota_rp_s ib     vdd
-    rp_pc   p  10.67  0.5   1  1  vbcm      xota_vbpc xota_rp_s
-    rp_c    n  2.67   0.3   1  1  vbcm      xota_vbnc xota_rp_m
-    rp_s    n  3.675  1.0   2  1  xota_rp_m vbcm   vss
-    sf_p    n  3.675  1.0   4  6  xota_foldp vbcm  vss
-    sf_n    n  3.675  1.0   4  6  xota_foldn vbcm  vss
-    sk_p    n  3.7    1.0   2  7  xota_foldp cmg   vss
-    sk_n    n  3.7    1.0   2  7  xota_foldn cmg   vss
-    nc_p    n  4.0    0.3   2  3  oap       xota_gncp xota_foldp
-    nc_n    n  4.0    0.3   2  3  oan       xota_gncn xota_foldn
-    bb_p    n  10.0   0.5   2  1  xota_gncp xota_foldp vss
-    bb_n    n  10.0   0.5   2  1  xota_gncn xota_foldn vss
-    bl_p    p  4.0    1.0   2  1  xota_gncp ib     vdd
-    bl_n    p  4.0    1.0   2  1  xota_gncn ib     vdd
-    pc_p    p  10.67  0.5   3  3  oap       xota_vbpc xota_src_p
-    pc_n    p  10.67  0.5   3  3  oan       xota_vbpc xota_src_n
-    ps_p    p  4.0    1.0   6  3  xota_src_p ib    vdd
-    ps_n    p  4.0    1.0   6  3  xota_src_n ib    vdd
-    rst_n   n  0.5    0.13  1  1  rst       rstb   vss
-    rst_p   p  1.0    0.13  1  1  rst       rstb   vdd
-    rs_p    n  0.5    0.13  1  1  sump      rst    vcmi
-    rs_n    n  0.5    0.13  1  1  sumn      rst    vcmi
-    ro_p    n  1.0    0.13  1  1  y1p       rst    vcm
-    ro_n    n  1.0    0.13  1  1  y1n       rst    vcm
-    tc_p    n  4.0    0.13  1  1  topp      p1e    vcmi
-    ts_p    n  4.0    0.13  1  1  topp      p2e    sump
-    tc_n    n  4.0    0.13  1  1  topn      p1e    vcmi
-    ts_n    n  4.0    0.13  1  1  topn      p2e    sumn
-    s1_pn   n  0.5    0.13  1  1  xcmfb_cc_pt p1   vcm
-    s1_pp   p  1.0    0.13  1  1  xcmfb_cc_pt p1b  vcm
-    s1_nn   n  0.5    0.13  1  1  xcmfb_cc_nt p1   vcm
-    s1_np   p  1.0    0.13  1  1  xcmfb_cc_nt p1b  vcm
-    s2_p    n  0.5    0.13  1  1  xcmfb_cc_pb p1   vbcm
-    s2_n    n  0.5    0.13  1  1  xcmfb_cc_nb p1   vbcm
-    s3_pn   n  0.5    0.13  1  1  xcmfb_cc_pt p2   y1p
-    s3_pp   p  1.0    0.13  1  1  xcmfb_cc_pt p2b  y1p
-    s3_nn   n  0.5    0.13  1  1  xcmfb_cc_nt p2   y1n
-    s3_np   p  1.0    0.13  1  1  xcmfb_cc_nt p2b  y1n
-    s4_p    n  0.5    0.13  1  1  xcmfb_cc_pb p2   cmd
-    s4_n    n  0.5    0.13  1  1  xcmfb_cc_nb p2   cmd
+    bd      p  4.0    1.0   2  1  ib          ib          vdd
+    bp_n    n  3.675  0.5   1  1  xota_vbpc   vbcm        vss
+    bp_d    p  0.9    0.3   1  1  xota_vbpc   xota_vbpc   vdd
+    bp_r    n  0.3    1.0   1  1  xota_vbpc   rst         vss
+    bn_p    p  4.0    1.0   1  1  xota_vbnc   ib          vdd
+    bn_d    n  5.0    0.5   2  1  xota_vbnc   xota_rp_m   vss
+    rp_p    p  4.0    1.0   2  1  xota_rp_s   ib          vdd
+    rp_pc   p  10.67  0.5   1  1  vbcm        xota_vbpc   xota_rp_s
+    rp_c    n  2.67   0.3   1  1  vbcm        xota_vbnc   xota_rp_m
+    rp_s    n  3.675  0.5   1  1  xota_rp_m   vbcm        vss
+    tail    p  5.0    1.0   8  4  xota_tail   ib          vdd
+    inp     p  10.0   0.13  2  4  xota_foldn  sumn        xota_tail
+    inn     p  10.0   0.13  2  4  xota_foldp  sump        xota_tail
+    sf_p    n  3.675  0.5   2  6  xota_foldp  vbcm        vss
+    sf_n    n  3.675  0.5   2  6  xota_foldn  vbcm        vss
+    sk_p    n  3.7    0.5   1  7  xota_foldp  cmg         vss
+    sk_n    n  3.7    0.5   1  7  xota_foldn  cmg         vss
+    nc_p    n  4.0    0.2   2  3  oap         xota_gncp   xota_foldp
+    nc_n    n  4.0    0.2   2  3  oan         xota_gncn   xota_foldn
+    bb_p    n  5.0    0.5   2  1  xota_gncp   xota_foldp  vss
+    bb_n    n  5.0    0.5   2  1  xota_gncn   xota_foldn  vss
+    bl_p    p  3.0    1.0   1  1  xota_gncp   ib          vdd
+    bl_n    p  3.0    1.0   1  1  xota_gncn   ib          vdd
+    pc_p    p  10.67  0.5   3  3  oap         xota_vbpc   xota_src_p
+    pc_n    p  10.67  0.5   3  3  oan         xota_vbpc   xota_src_n
+    ps_p    p  4.0    1.0   6  3  xota_src_p  ib          vdd
+    ps_n    p  4.0    1.0   6  3  xota_src_n  ib          vdd
+    s1_pn   n  0.5    0.13  1  1  xcmfb_cc_pt p1          vcm
+    s1_pp   p  1.0    0.13  1  1  xcmfb_cc_pt p1b         vcm
+    s1_nn   n  0.5    0.13  1  1  xcmfb_cc_nt p1          vcm
+    s1_np   p  1.0    0.13  1  1  xcmfb_cc_nt p1b         vcm
+    s2_p    n  0.5    0.13  1  1  xcmfb_cc_pb p1          vbcm
+    s2_n    n  0.5    0.13  1  1  xcmfb_cc_nb p1          vbcm
+    d2_p    n  0.15   0.13  1  1  xcmfb_cc_pb p1b         xcmfb_cc_pb
+    d2_n    n  0.15   0.13  1  1  xcmfb_cc_nb p1b         xcmfb_cc_nb
+    s3_pn   n  0.5    0.13  1  1  xcmfb_cc_pt p2          y1p
+    s3_pp   p  1.0    0.13  1  1  xcmfb_cc_pt p2b         y1p
+    s3_nn   n  0.5    0.13  1  1  xcmfb_cc_nt p2          y1n
+    s3_np   p  1.0    0.13  1  1  xcmfb_cc_nt p2b         y1n
+    s4_p    n  0.5    0.13  1  1  xcmfb_cc_pb p2          cmd
+    s4_n    n  0.5    0.13  1  1  xcmfb_cc_nb p2          cmd
+    cmfb_dummy n 0.5  0.13  1  1  cmd         p2b         cmd
+    rst_n   n  0.5    0.13  1  1  rst         rstb        vss
+    rst_p   p  1.0    0.13  1  1  rst         rstb        vdd
+    rs_p    n  0.5    0.13  1  1  sump        rst         vcmi
+    rs_n    n  0.5    0.13  1  1  sumn        rst         vcmi
+    ro_p    p  4.0    0.13  1  1  y1p         rstb        vcm
+    ro_n    p  4.0    0.13  1  1  y1n         rstb        vcm
+    rc      n  0.5    0.13  1  1  cmg         rst         vbcm
+    tc_p    n  4.0    0.13  1  1  topp        p1e         vcmi
+    ts_p    n  4.0    0.13  1  1  topp        p2e         sump
+    tc_n    n  4.0    0.13  1  1  topn        p1e         vcmi
+    ts_n    n  4.0    0.13  1  1  topn        p2e         sumn
+}
+
+# bootstrapped gate of each side's input switches
+foreach side {p n} {
+    set b xbs_${side}
+    lappend devices \
+        bs${side}_ch_n     n 1.0 0.13 1 1 ${b}_bot  p1b       vss \
+        bs${side}_ch_p     p 1.0 0.13 1 1 ${b}_top  gin$side  vdd \
+        bs${side}_in       n 1.0 0.13 1 1 ${b}_bot  gin$side  vin$side \
+        bs${side}_in_start n 0.7 0.13 1 1 ${b}_bot  p1        vin$side \
+        bs${side}_top      p 2.0 0.13 1 1 gin$side ${b}_ctl  ${b}_top \
+        bs${side}_ctl_p    p 1.0 0.13 1 1 ${b}_ctl  p1        vdd \
+        bs${side}_ctl_n    n 0.5 0.13 1 1 ${b}_ctl  p1        ${b}_bot \
+        bs${side}_off_c    n 4.0 0.13 1 1 gin$side vdd       ${b}_off \
+        bs${side}_off_n    n 2.0 0.13 1 1 ${b}_off  p1b       vss
 }
 
 # bottom-plate switches of one unit k, P side then N side
 foreach side {p n} other {n p} {
     for {set k 0} {$k < 7} {incr k} {
         lappend devices \
-            in${side}${k}_n n 1.0 0.13 1 1 bot${side}${k} p1 vin${side} \
-            in${side}${k}_p p 2.0 0.13 1 1 bot${side}${k} p1b vin${side} \
-            rp${side}${k} p 2.0 0.13 1 1 bot${side}${k} sel${side}b${k} vrefp \
-            rn${side}${k} n 1.0 0.13 1 1 bot${side}${k} sel${other}${k} vrefn
+            in${side}${k} n 2.0 0.13 1 1 bot${side}${k} gin${side} vin${side} \
+            rp${side}${k} p 4.0 0.13 1 1 bot${side}${k} sel${side}b${k} vrefp \
+            rn${side}${k} n 2.0 0.13 1 1 bot${side}${k} sel${other}${k} vrefn
     }
 }
 
 # capacitors: side of the square plate (um)
 set cunit 7.02
-set csense 7.02
-set cswitch 5.11
+set csense 4.42
+set cswitch 3.11
+set cboot 12.86
 
 # ---------------------------------------------------------------- floorplan
-# Rows from the bottom up: body net and units in order. A unit is DEVICE.INDEX; "dummy:DEV"
-# is a unit of DEV's size with every terminal on the row's body net.
+# Rows from the bottom up: title, body net and units in order. A unit is DEVICE.INDEX;
+# "dummy:DEV" is a unit of DEV's size with every terminal on the row's body net.
 # Pairs alternate in ABBA order, so each half has the same centroid.
 
 proc abba {a b count} {
@@ -89,47 +110,59 @@ proc abba {a b count} {
     return $order
 }
 
-set rows {}
-lappend rows {top-plate and reset switches} vss \
-    [list rs_p.0 tc_p.0 ts_p.0 ro_p.0 rst_n.0 ro_n.0 ts_n.0 tc_n.0 rs_n.0]
-lappend rows {input pair} tail \
+# rows under the capacitor array, the summing nodes' devices
+set nearrows {}
+lappend nearrows {summing-node switches} vss \
+    [list rs_p.0 tc_p.0 ts_p.0 ts_n.0 tc_n.0 rs_n.0]
+lappend nearrows {input pair} xota_tail \
     [concat dummy:inp [abba inp inn 4] dummy:inp]
+
+set rows {}
 lappend rows {tail} vdd [list tail.0 tail.1 tail.2 tail.3]
 lappend rows {PMOS sources} vdd [concat [abba ps_p ps_n 3] bl_p.0 bl_n.0 bd.0]
 lappend rows {PMOS cascodes} vdd [concat [abba pc_p pc_n 3] bn_p.0 rp_p.0 rp_pc.0 bp_d.0]
 lappend rows {NMOS cascodes and boosters} vss \
-    [concat bb_p.0 [abba nc_p nc_n 3] bb_n.0 bp_n.0 bn_d.0 rp_c.0 rp_s.0]
+    [concat bb_p.0 [abba nc_p nc_n 3] bb_n.0 bp_n.0 bp_r.0 bn_d.0 rp_c.0 rp_s.0]
 lappend rows {folding sinks} vss [abba sf_p sf_n 6]
 lappend rows {CMFB sinks} vss [concat dummy:sk_p [abba sk_p sk_n 7] dummy:sk_p]
-lappend rows {CMFB switches} vss [list s1_pn.0 s2_p.0 s3_pn.0 s4_p.0 s4_n.0 s3_nn.0 s2_n.0 s1_nn.0]
-lappend rows {CMFB gates} vdd [list s1_pp.0 s3_pp.0 rst_p.0 s3_np.0 s1_np.0]
+lappend rows {CMFB and reset switches} vss \
+    [list s1_pn.0 s2_p.0 d2_p.0 s3_pn.0 s4_p.0 s4_n.0 s3_nn.0 d2_n.0 s2_n.0 s1_nn.0 \
+         cmfb_dummy.0 rc.0 rst_n.0]
+lappend rows {CMFB and bootstrap gates P} vdd \
+    [list s1_pp.0 s3_pp.0 ro_p.0 rst_p.0 ro_n.0 s3_np.0 s1_np.0 bsp_ctl_p.0 bsn_ctl_p.0]
+lappend rows {bootstrap P side, top-plate well} xbs_p_top [list bsp_ch_p.0 bsp_top.0]
+lappend rows {bootstrap N side, top-plate well} xbs_n_top [list bsn_ch_p.0 bsn_top.0]
+set boot {}
+foreach side {n p} {
+    foreach dev {ch_n in in_start ctl_n off_c off_n} { lappend boot bs${side}_$dev.0 }
+}
+lappend rows {bootstrap NMOS} vss $boot
 set ins {}
-set insp {}
 set refn {}
 set refp {}
 foreach k {0 1 2 3 4 5 6} {
-    lappend ins inp${k}_n.0 inn${k}_n.0
-    lappend insp inp${k}_p.0 inn${k}_p.0
     lappend refn rnp${k}.0 rnn${k}.0
     lappend refp rpp${k}.0 rpn${k}.0
 }
-lappend rows {input gates N} vss $ins
-lappend rows {input gates P} vdd $insp
+foreach side {n p} {
+    foreach k {0 1 2 3 4 5 6} { lappend ins in${side}${k}.0 }
+}
+lappend rows {input switches} vss $ins
 lappend rows {reference gates N} vss $refn
 lappend rows {reference gates P} vdd $refp
 
 # Capacitor array, 6 rows of 7 inside a ring of dummies, top row first. P and N are the
-# integrating units of each side (14 each); a and b the sampling units of each side, whose
-# bottom plates are numbered along the rows. Each half mirrors the other through the centre.
+# integrating units of each side (14 each), a whole row each, so their top plates join in
+# TopMetal1 along the row. a and b are the sampling units of each side, whose bottom plates
+# are numbered along the rows. The integrating rows mirror through the centre.
 set capmap {
-    P N P N P N P
-    N P N P N P N
+    P P P P P P P
+    N N N N N N N
     a b a b a b a
     b a b a b a b
-    N P N P N P N
-    P N P N P N P
+    N N N N N N N
+    P P P P P P P
 }
-
 # ---------------------------------------------------------------- drawing helpers
 set out build/layout
 file mkdir $out
@@ -249,10 +282,19 @@ proc capcell {side} {
     return $cellof($key)
 }
 
-# ---------------------------------------------------------------- netlist bookkeeping
-# pins: net -> list of {x y} metal4 pin points in one channel (filled row by row)
-# lines: net -> list of {y x} metal3 lines of the capacitor array
 
+# draw a TopVia1 (metal5 to TopMetal1) at x y and a TopVia2 (TopMetal1 to TopMetal2) at x y2,
+# joined by a TopMetal1 bar
+# The two cuts are kept apart rather than stacked.
+proc topstack {x y y2} {
+    square metal5 $x $y 0.62
+    rect metal6 [expr {$x - 1.0}] [expr {min($y, $y2) - 1.0}] [expr {$x + 1.0}] [expr {max($y, $y2) + 1.0}]
+    square via5 $x $y 0.62
+    square metal7 $x $y2 2.0
+    square via6 $x $y2 1.9
+}
+
+# ---------------------------------------------------------------- netlist bookkeeping
 array set devinfo {}
 foreach {name type fw l nf units d g s} $devices {
     set devinfo($name) [list $type $fw $l $nf $units $d $g $s]
@@ -262,11 +304,17 @@ load int1
 box values 0 0 0 0
 
 # ---------------------------------------------------------------- capacitor array
+# lines: net -> list of {y row} metal3 lines of the array, run right to the net's trunk
 set pitch 11.22
 set cols 9
 set caprows 8
 set arrayx 0.0
 set arrayy 0.0
+set quiet {sump sumn}
+
+# The bootstrap nets stay beside their rows with no trunk, so that the boost capacitor
+# sees little wiring.
+set local {ginp ginn xbs_p_ctl xbs_n_ctl xbs_p_off xbs_n_off xbs_p_top xbs_p_bot xbs_n_top xbs_n_bot}
 array set capnet {}
 
 # assign nets to the array, dummies on vss
@@ -290,21 +338,23 @@ for {set r 0} {$r < $caprows} {incr r} {
 }
 
 # CMFB capacitors in a row of their own above the array
-set caprow_cmfb $caprows
-set capnet($caprows,1) [list y1p cmd $csense]
-set capnet($caprows,3) [list xcmfb_cc_pt xcmfb_cc_pb $cswitch]
-set capnet($caprows,5) [list xcmfb_cc_nt xcmfb_cc_nb $cswitch]
-set capnet($caprows,7) [list y1n cmd $csense]
+set rowcmfb $caprows
+set rowboot $caprows
+set capnet($rowcmfb,1) [list y1p cmd $csense]
+set capnet($rowcmfb,3) [list xcmfb_cc_pt xcmfb_cc_pb $cswitch]
+set capnet($rowcmfb,5) [list xcmfb_cc_nt xcmfb_cc_nb $cswitch]
+set capnet($rowcmfb,7) [list y1n cmd $csense]
 
 # order the lines of each row: top-plate nets in the middle, vss beside them
+# The summing nodes have no lines. Their plates join in TopMetal1 along the row.
 array set rowlines {}
-for {set r 0} {$r <= $caprows} {incr r} {
+for {set r 0} {$r <= $rowboot} {incr r} {
     set tops {}
     set bots {}
     for {set c 0} {$c < $cols} {incr c} {
         if {![info exists capnet($r,$c)]} continue
         lassign $capnet($r,$c) top bot
-        if {$top ne "vss" && [lsearch $tops $top] < 0} {lappend tops $top}
+        if {$top ne "vss" && [lsearch $quiet $top] < 0 && [lsearch $tops $top] < 0} {lappend tops $top}
         if {[lsearch $bots $bot] < 0 && [lsearch $tops $bot] < 0} {lappend bots $bot}
     }
     set bots [lsearch -all -inline -not $bots vss]
@@ -316,11 +366,11 @@ for {set r 0} {$r <= $caprows} {incr r} {
 }
 
 # the CMFB row mixes two plate sizes, so its lines are set by hand to fall under each plate
-set rowlines($caprows) {cmd vss y1p xcmfb_cc_pb xcmfb_cc_pt xcmfb_cc_nt xcmfb_cc_nb y1n vss}
+set rowlines($rowcmfb) {cmd vss y1p xcmfb_cc_pb xcmfb_cc_pt xcmfb_cc_nt xcmfb_cc_nb y1n vss}
 
 set linepitch 0.7
 array set caplines {}
-for {set r 0} {$r <= $caprows} {incr r} {
+for {set r 0} {$r <= $rowboot} {incr r} {
     set cy [expr {$arrayy + $r * $pitch}]
     set n [llength $rowlines($r)]
     set lineat($r) {}
@@ -333,7 +383,6 @@ for {set r 0} {$r <= $caprows} {incr r} {
     }
 }
 
-# place the units and drop each plate onto its line
 proc linefor {r net} {
     global lineat
     foreach {n y} $lineat($r) {
@@ -342,9 +391,11 @@ proc linefor {r net} {
     error "no line for $net in capacitor row $r"
 }
 
+# place the units and drop each plate onto its line
 set capxmax 0
 array set linestart {}
-for {set r 0} {$r <= $caprows} {incr r} {
+array set sumrows {}
+for {set r 0} {$r <= $rowboot} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
         if {![info exists capnet($r,$c)]} continue
         lassign $capnet($r,$c) top bot side
@@ -364,10 +415,28 @@ for {set r 0} {$r <= $caprows} {incr r} {
         if {![info exists linestart($key)]} { set linestart($key) [expr {$cx - 1.3}] }
         if {![info exists rowstart($r)]} { set rowstart($r) [expr {$cx - 1.3}] }
 
-        # top plate out to the right, down to its line
+        # summing-node plate: TopMetal1 bar to the next unit of the row
+        if {[lsearch $quiet $top] >= 0} {
+            if {$c < $cols - 2} {
+                rect metal6 [expr {$cx + $topm - 0.5}] [expr {$cy - 0.82}] \
+                    [expr {$cx + $pitch - $topm + 0.5}] [expr {$cy + 0.82}]
+            }
+            lappend sumrows($top) [list $c $cy]
+            continue
+        }
+
+        # other top plates out to the right, down to their line
+        # The tab stays within the contact of a small plate, because a notch between the
+        # two is narrower than TopMetal1 may be.
         set yt [linefor $r $top]
         set xl [expr {$cx + $plate + 0.21 + 0.31}]
-        rect metal6 [expr {$cx + $topm - 0.8}] [expr {$yt - 0.82}] [expr {$xl + 0.63}] [expr {$yt + 0.82}]
+        set reach [expr {max(0.0, $topm - 0.82)}]
+        set ytab [expr {max($cy - $reach, min($cy + $reach, $yt))}]
+        if {abs($ytab - $yt) > 0.001} {
+            set xl [expr {$xl + 0.3}]
+            square metal6 $xl $yt 1.64
+        }
+        rect metal6 [expr {$cx + $topm - 0.8}] [expr {$ytab - 0.82}] [expr {$xl + 0.82}] [expr {$ytab + 0.82}]
         square via5 $xl $yt 0.62
         stack 3 5 $xl $yt
         set key "$r $yt"
@@ -378,17 +447,20 @@ for {set r 0} {$r <= $caprows} {incr r} {
 
 # ---------------------------------------------------------------- trunk order
 set ports {vinp vinn vrefp vrefn vcm vcmi ib y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb oap oan cmd cmg vdd vss}
-set probes {sump sumn vbcm}
+set probes {vbcm}
 
 set allnets [concat [array names caplines] $ports]
 foreach {name type fw l nf units d g s} $devices { lappend allnets $d $g $s }
-foreach {title body units} $rows { lappend allnets $body }
+foreach {title body units} [concat $nearrows $rows] { lappend allnets $body }
 set allnets [lsort -unique $allnets]
-set first {sump vss sumn vcmi topp topn y1p y1n vcm cmd vdd vbcm ib}
+set first {vss vcmi topp topn y1p y1n vcm cmd vdd vbcm ib}
 set last {p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb}
 set trunkorder $first
 foreach net $allnets {
-    if {[lsearch $first $net] < 0 && [lsearch $last $net] < 0} {lappend trunkorder $net}
+    if {[lsearch $first $net] < 0 && [lsearch $last $net] < 0 && [lsearch $quiet $net] < 0
+            && [lsearch $local $net] < 0} {
+        lappend trunkorder $net
+    }
 }
 set trunkorder [concat $trunkorder $last]
 
@@ -398,14 +470,15 @@ set tpitch 1.0
 # ---------------------------------------------------------------- device rows
 # Every unit brings three pins up to metal4: the drain on a metal3 strap (or a stub for a
 # single finger), the gate above the bar and the source on a metal3 strap. Each row is
-# followed by a channel of metal5 tracks, one a net, and every track runs left to the
-# net's metal4 trunk between the array and the rows.
+# followed by a channel of metal5 tracks, one a net, and every track runs to the net's
+# metal4 trunk between the array and the rows. The summing nodes' tracks run only under
+# their TopMetal2 straps and have no trunk.
 
-set devx0 [expr {$tx0 + [llength $trunkorder] * $tpitch + 4.0}]
-set rowy [expr {$arrayy - 5.0}]
 set trackpitch 0.8
 set gap 2.4
 array set tracks {}
+array set sumtracks {}
+array set localtracks {}
 set unitcount 0
 
 proc place_unit {unit body x y} {
@@ -472,83 +545,257 @@ proc place_unit {unit body x y} {
     return [list $info $xo $yo $pins]
 }
 
-# order the tracks of a channel: the summing nodes last, behind a track of the body net
+# order the tracks of a channel: bootstrap nets first, the summing nodes last, behind a
+# track of the body net
+# An empty slot ("-") is left between the two summing nodes.
 proc track_order {nets body} {
-    set quiet {sump sumn}
+    global quiet local
     set order {}
+    foreach net $local {
+        if {[lsearch $nets $net] >= 0 && $net ne $body} {lappend order $net}
+    }
     foreach net [lsort $nets] {
-        if {[lsearch $quiet $net] < 0 && $net ne $body} {lappend order $net}
+        if {[lsearch $quiet $net] < 0 && [lsearch $local $net] < 0 && $net ne $body} {lappend order $net}
     }
     lappend order $body
+    set sums {}
     foreach net $quiet {
-        if {[lsearch $nets $net] >= 0} {lappend order $net}
+        if {[lsearch $nets $net] >= 0} {lappend sums $net}
     }
-    return $order
+    if {[llength $sums] > 0} {lappend order -}
+    return [concat $order [join $sums " - "]]
 }
 
-set rowindex 0
-foreach {title body units} $rows {
-    set x $devx0
-    set rowpins {}
-    set top $rowy
-    set placed {}
+# unit nets of a row, for its height before it is placed
+proc row_nets {units body} {
+    global devinfo
+    set nets [list $body]
     foreach unit $units {
-        lassign [place_unit $unit $body $x [expr {$rowy + 1.4}]] info xo yo pins
-        lassign [dict get $info ext] ex1 ey1 ex2 ey2
-        lappend placed [list $info $xo $yo]
-        set rowpins [concat $rowpins $pins]
-        set x [expr {$xo + $ex2 + $gap}]
-        set top [expr {max($top, $yo + $ey2)}]
+        if {[string match dummy:* $unit]} continue
+        lassign $devinfo([lindex [split $unit .] 0]) type fw l nf count d g s
+        foreach net [list $d $g $s] {
+            if {[lsearch $nets $net] < 0} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
+# width and height of a row, channel included
+proc row_size {units body} {
+    global devinfo gap trackpitch
+    set width 0
+    set height 0
+    foreach unit $units {
+        set dev [expr {[string match dummy:* $unit] ? [string range $unit 6 end] : [lindex [split $unit .] 0]}]
+        lassign $devinfo($dev) type fw l nf
+        lassign [dict get [devcell $type $fw $l $nf] ext] ex1 ey1 ex2 ey2
+        set width [expr {$width + $ex2 - $ex1 + $gap}]
+        set height [expr {max($height, $ey2 - $ey1)}]
+    }
+    set ntracks [llength [track_order [row_nets $units $body] $body]]
+    return [list [expr {$width - $gap}] [expr {1.4 + $height + 1.2 + $ntracks * $trackpitch + 1.5}]]
+}
+
+# place rows upward from x0 y0; side says where the trunks are (left or right)
+set rowindex 0
+proc place_rows {rowlist x0 y0 side} {
+    global gap trackpitch tracks sumtracks quiet local localtracks rowindex rowend
+    set rowy $y0
+    foreach {title body units} $rowlist {
+        set x $x0
+        set rowpins {}
+        set top $rowy
+        set placed {}
+        foreach unit $units {
+            lassign [place_unit $unit $body $x [expr {$rowy + 1.4}]] info xo yo pins
+            lassign [dict get $info ext] ex1 ey1 ex2 ey2
+            lappend placed [list $info $xo $yo]
+            set rowpins [concat $rowpins $pins]
+            set x [expr {$xo + $ex2 + $gap}]
+            set top [expr {max($top, $yo + $ey2)}]
+        }
+
+        # tap strip under the row, tied at its left end
+        set type [dict get [lindex [lindex $placed 0] 0] type]
+        set tap [expr {$type eq "p" ? "nsubdiff" : "psubdiff"}]
+        set tapy [expr {$rowy + 0.5}]
+        set tapx [expr {$x0 - 2.0}]
+        hwire $tap $tapx [expr {$x - $gap}] $tapy 0.6
+        hwire ${tap}cont [expr {$tapx + 0.15}] [expr {$x - $gap - 0.15}] $tapy 0.3
+        stack 1 4 [expr {$tapx + 0.6}] $tapy
+        lappend rowpins [list $body [expr {$tapx + 0.6}] $tapy]
+
+        # one well for a PMOS row
+        if {$type eq "p"} {
+            rect nwell [expr {$tapx - 0.5}] [expr {$rowy - 0.3}] [expr {$x - $gap + 0.5}] [expr {$top + 0.3}]
+        }
+
+        # channel above the row
+        set nets {}
+        foreach pin $rowpins {
+            set net [lindex $pin 0]
+            if {[lsearch $nets $net] < 0} {lappend nets $net}
+        }
+        set order [track_order $nets $body]
+        set chy [expr {$top + 1.2}]
+        set i 0
+        array unset trackat
+        foreach net $order {
+            set trackat($net) [expr {$chy + $i * $trackpitch}]
+            incr i
+        }
+        array unset xmin
+        array unset xmax
+        foreach pin $rowpins {
+            lassign $pin net px py
+            set ty $trackat($net)
+            vwire metal4 $px $py $ty 0.3
+            via 4 $px $ty
+            if {![info exists xmax($net)] || $px > $xmax($net)} {set xmax($net) $px}
+            if {![info exists xmin($net)] || $px < $xmin($net)} {set xmin($net) $px}
+        }
+        foreach net $order {
+            if {$net eq "-"} continue
+            if {[lsearch $quiet $net] >= 0} {
+                lappend sumtracks($net) [list $trackat($net) $xmin($net) $xmax($net)]
+            } elseif {[lsearch $local $net] >= 0} {
+                lappend localtracks($net) [list $trackat($net) $xmin($net) $xmax($net)]
+            } elseif {$side eq "left"} {
+                lappend tracks($net) [list $trackat($net) $xmax($net)]
+            } else {
+                lappend tracks($net) [list $trackat($net) $xmin($net)]
+            }
+        }
+        set rowy [expr {$chy + [llength $order] * $trackpitch + 1.5}]
+        set rowend($rowindex) [list [expr {$x - $gap}] $rowy]
+        puts "row $rowindex ($title): [llength $units] units, [llength $order] tracks, top at [format %.2f $rowy] um"
+        incr rowindex
+    }
+    return $rowy
+}
+
+# rows under the array, right-aligned short of the trunks, ending 6 um under the array
+set nearwidth 0
+set nearheight 0
+foreach {title body units} $nearrows {
+    lassign [row_size $units $body] width height
+    set nearwidth [expr {max($nearwidth, $width)}]
+    set nearheight [expr {$nearheight + $height}]
+}
+set nearx0 [expr {$tx0 - 3.0 - $nearwidth}]
+set neary0 [expr {$arrayy - $pitch / 2.0 - 6.0 - $nearheight}]
+place_rows $nearrows $nearx0 $neary0 right
+
+# rows right of the trunks
+set devx0 [expr {$tx0 + [llength $trunkorder] * $tpitch + 4.0}]
+set rowtop [place_rows $rows $devx0 [expr {$arrayy - 5.0}] left]
+
+# ---------------------------------------------------------------- bootstrap nets
+# Each bootstrap net has a metal4 joiner right of the rows that hold it, and the boost
+# capacitors stand right of the joiners, on metal3 lines to their joiners. The N side's
+# gate is joined left of the rows instead, because its switches are the left half of
+# their row.
+
+set joinx0 0
+set joiny {}
+foreach net $local {
+    foreach track $localtracks($net) { lappend joiny [lindex $track 0] }
+}
+foreach index [lsort -integer [array names rowend]] {
+    lassign $rowend($index) xend ytop
+    if {$index >= [llength $nearrows] / 3 && $ytop > [tcl::mathfunc::min {*}$joiny]} {
+        set joinx0 [expr {max($joinx0, $xend + 3.0)}]
+    }
+    if {$ytop > [tcl::mathfunc::max {*}$joiny]} break
+}
+set i 0
+foreach net $local {
+    set joinx($net) [expr {$joinx0 + $i * $tpitch}]
+    if {$net eq "ginn"} { set joinx($net) [expr {$devx0 - 2.4}] }
+    set joinys($net) {}
+    foreach track $localtracks($net) {
+        lassign $track ty xmin xmax
+        set x1 [expr {min($xmin, $joinx($net)) - 0.2}]
+        set x2 [expr {max($xmax, $joinx($net)) + 0.2}]
+        hwire metal5 $x1 $x2 $ty 0.3
+        via 4 $joinx($net) $ty
+        lappend joinys($net) $ty
+    }
+    incr i
+}
+
+set bootplate [expr {$cboot + 1.2}]
+set bootx [expr {$joinx0 + [llength $local] * $tpitch + 3.0 + $bootplate / 2.0}]
+set booty [expr {([tcl::mathfunc::min {*}$joiny] + [tcl::mathfunc::max {*}$joiny]) / 2.0}]
+foreach side {p n} offset {2.0 1.0} {
+    set info [capcell $cboot]
+    load int1
+    box values ${bootx}um ${booty}um ${bootx}um ${booty}um
+    getcell [dict get $info name] child 0 0 parent ${bootx}um ${booty}um
+
+    # bottom plate down to its line
+    set yb [expr {$booty - $offset}]
+    stack 3 5 [expr {$bootx - 1.0}] $yb
+    hwire metal3 $joinx(xbs_${side}_bot) [expr {$bootx - 0.8}] $yb 0.3
+    via 3 $joinx(xbs_${side}_bot) $yb
+    lappend joinys(xbs_${side}_bot) $yb
+
+    # top plate out to the right, down to its line
+    set yt [expr {$booty + $offset}]
+    set xl [expr {$bootx + $bootplate / 2.0 + 0.52}]
+    rect metal6 [expr {$bootx + $cboot / 2.0 - 1.0}] [expr {$yt - 0.82}] [expr {$xl + 0.82}] [expr {$yt + 0.82}]
+    square via5 $xl $yt 0.62
+    stack 3 5 $xl $yt
+    hwire metal3 $joinx(xbs_${side}_top) [expr {$xl + 0.2}] $yt 0.3
+    via 3 $joinx(xbs_${side}_top) $yt
+    lappend joinys(xbs_${side}_top) $yt
+    set bootx [expr {$bootx + $bootplate + 5.0}]
+}
+
+# draw the joiners
+foreach net $local {
+    set y1 [tcl::mathfunc::min {*}$joinys($net)]
+    set y2 [tcl::mathfunc::max {*}$joinys($net)]
+    vwire metal4 $joinx($net) [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.3
+}
+
+# ---------------------------------------------------------------- summing-node straps
+# Each summing node has one TopMetal2 strap in a column gap of the array, beside its
+# rows' last unit, down to its tracks under the array. The strap of sump is in the gap
+# after the last column and that of sumn one gap further in, so neither crosses a line of
+# the DAC or the clock.
+
+set strapx(sump) [g5 [expr {$arrayx + 7 * $pitch + $cunit / 2.0 - 0.2 + 1.0}]]
+set strapx(sumn) [g5 [expr {$arrayx + 6 * $pitch + $cunit / 2.0 - 0.2 + 1.0}]]
+foreach net $quiet {
+    set sx $strapx($net)
+    set ys {}
+
+    # join the strap to each of its rows beside the unit left of the gap
+    foreach unit $sumrows($net) {
+        lassign $unit c cy
+        set cx [expr {$arrayx + $c * $pitch}]
+        if {abs($cx + $cunit / 2.0 - 0.2 + 1.0 - $sx) > 0.01} continue
+        rect metal6 [expr {$cx + $cunit / 2.0 - 0.7}] [expr {$cy - 1.0}] [expr {$sx + 1.0}] [expr {$cy + 1.0}]
+        square metal7 $sx $cy 2.0
+        square via6 $sx $cy 1.9
+        lappend ys [expr {$cy + 1.0}]
     }
 
-    # tap strip under the row, tied at its left end
-    set type [dict get [lindex [lindex $placed 0] 0] type]
-    set tap [expr {$type eq "p" ? "nsubdiff" : "psubdiff"}]
-    set tapy [expr {$rowy + 0.5}]
-    set tapx [expr {$devx0 - 2.0}]
-    hwire $tap $tapx [expr {$x - $gap}] $tapy 0.6
-    hwire ${tap}cont [expr {$tapx + 0.15}] [expr {$x - $gap - 0.15}] $tapy 0.3
-    stack 1 4 [expr {$tapx + 0.6}] $tapy
-    lappend rowpins [list $body [expr {$tapx + 0.6}] $tapy]
-
-    # one well for a PMOS row
-    if {$type eq "p"} {
-        rect nwell [expr {$tapx - 0.5}] [expr {$rowy - 0.3}] [expr {$x - $gap + 0.5}] [expr {$top + 0.3}]
+    # bring the tracks under the strap and drop to them
+    foreach track $sumtracks($net) {
+        lassign $track ty x1 x2
+        hwire metal5 [expr {min($x1, $sx) - 0.2}] [expr {max($x2, $sx) + 0.2}] $ty 0.3
+        topstack $sx $ty [expr {$ty + 3.0}]
+        lappend ys [expr {$ty + 2.0}]
     }
-
-    # channel above the row
-    set nets {}
-    foreach pin $rowpins {
-        set net [lindex $pin 0]
-        if {[lsearch $nets $net] < 0} {lappend nets $net}
-    }
-    set order [track_order $nets $body]
-    set chy [expr {$top + 1.2}]
-    set i 0
-    array unset trackat
-    foreach net $order {
-        set trackat($net) [expr {$chy + $i * $trackpitch}]
-        incr i
-    }
-    array unset xmax
-    foreach pin $rowpins {
-        lassign $pin net px py
-        set ty $trackat($net)
-        vwire metal4 $px $py $ty 0.3
-        via 4 $px $ty
-        if {![info exists xmax($net)] || $px > $xmax($net)} {set xmax($net) $px}
-    }
-    foreach net $order {
-        lappend tracks($net) [list $trackat($net) $xmax($net)]
-    }
-    set rowy [expr {$chy + [llength $order] * $trackpitch + 1.5}]
-    puts "row $rowindex ($title): [llength $units] units, [llength $order] tracks, top at [format %.2f $rowy] um"
-    incr rowindex
+    vwire metal7 $sx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 2.0
+    set sumlabel($net) [list $sx [lindex [lindex $sumtracks($net) end] 0]]
 }
 
 # ---------------------------------------------------------------- trunks
-# The summing nodes take the trunks nearest the array, apart from the clock and select
-# trunks, with vss and the quiet bias nets between them.
+# The trunks nearest the array carry vss, vcmi and the sampling top plates, apart from
+# the clock and select trunks.
 
 set i 0
 foreach net $trunkorder {
@@ -558,7 +805,7 @@ foreach net $trunkorder {
     if {[info exists tracks($net)]} {
         foreach t $tracks($net) {
             lassign $t y xend
-            hwire metal5 [expr {$tx - 0.2}] $xend $y 0.3
+            hwire metal5 [expr {min($tx, $xend) - 0.2}] [expr {max($tx, $xend) + 0.2}] $y 0.3
             via 4 $tx $y
             lappend ys $y
         }
@@ -575,7 +822,7 @@ foreach net $trunkorder {
         }
     }
     if {[llength $ys] == 0} {
-        set ys [list $rowy [expr {$rowy + 2.0}]]
+        set ys [list $rowtop [expr {$rowtop + 2.0}]]
     }
     set y1 [expr {min([tcl::mathfunc::min {*}$ys], [tcl::mathfunc::max {*}$ys] - 1.0)}]
     set y2 [tcl::mathfunc::max {*}$ys]
@@ -593,6 +840,11 @@ foreach net [concat $ports $probes] {
         port make $index
         incr index
     }
+}
+foreach net $quiet {
+    lassign $sumlabel($net) sx ty
+    box values [expr {$sx - 0.1}]um [expr {$ty - 0.1}]um [expr {$sx + 0.1}]um [expr {$ty + 0.1}]um
+    label $net FreeSans 0.2 0 0 0 c metal5
 }
 
 puts "int1: $unitcount transistor units, [array size trunktop] trunks"

@@ -30,6 +30,7 @@ layers = [
     (67, 0, "#6d4c41", "Metal5"),
     (36, 0, "#ef6c00", "MIM"),
     (126, 0, "#546e7a", "TopMetal1"),
+    (134, 0, "#d81b60", "TopMetal2"),
 ]
 view.clear_layers()
 for layer, datatype, color, name in layers:

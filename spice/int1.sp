@@ -8,7 +8,7 @@
 .subckt int1 vinp vinn vrefp vrefn vcm vcmi ib y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb oap oan cmd cmg vdd vss
 
 * amplifier and common-mode feedback
-xota sumn sump oap oan cmg vbcm ib vdd vss ota1
+xota sumn sump oap oan cmg vbcm ib rst vdd vss ota1
 xcmfb y1p y1n vcm vbcm cmd p1 p1b p2 p2b vdd vss cmfb cs=30f cc=15f
 
 * CMFB line dummy
@@ -24,8 +24,12 @@ xrst_p rst rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ; four reset gates
 * reset switches
 xrs_p sump rst vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; summing node to vcmi
 xrs_n sumn rst vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; summing node to vcmi
-xro_p y1p rst vcm vss sg13_lv_nmos w=1u l=0.13u ; output to vcm, slow is fine in reset
-xro_n y1n rst vcm vss sg13_lv_nmos w=1u l=0.13u ; output to vcm, slow is fine in reset
+* The output switches are PMOS, because an NMOS with its source at vcm is off at ss_cold
+* (about 2 Mohm for 1 um). The OTA still pushes about 3.5 uA into each output there while the
+* CMFB line is held at vbcm, so the switches are wide enough to keep the outputs within about
+* 30 mV of vcm.
+xro_p y1p rstb vcm vdd sg13_lv_pmos w=4u l=0.13u ; output to vcm
+xro_n y1n rstb vcm vdd sg13_lv_pmos w=4u l=0.13u ; output to vcm
 xrc cmg rst vbcm vss sg13_lv_nmos w=0.5u l=0.13u ; CMFB line to its replica level, so it has a DC path in reset
 
 * integrating capacitors, P side
@@ -133,23 +137,5 @@ xrnn5 botn5 selp5 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom
 xinn6 botn6 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn6 botn6 selnb6 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
 xrnn6 botn6 selp6 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
-
-* estimated wire loads
-cw_sump sump vss 10f ; estimated wire load
-cw_sumn sumn vss 10f ; estimated wire load
-cw_topp topp vss 10f ; estimated wire load
-cw_topn topn vss 10f ; estimated wire load
-cw_y1p y1p vss 20f ; estimated wire load
-cw_y1n y1n vss 20f ; estimated wire load
-cw_p1 p1 vss 20f ; estimated wire load
-cw_p1b p1b vss 20f ; estimated wire load
-cw_p1e p1e vss 20f ; estimated wire load
-cw_p1eb p1eb vss 20f ; estimated wire load
-cw_p2 p2 vss 20f ; estimated wire load
-cw_p2b p2b vss 20f ; estimated wire load
-cw_p2e p2e vss 20f ; estimated wire load
-cw_p2eb p2eb vss 20f ; estimated wire load
-cw_ginp ginp vss 10f ; estimated wire load
-cw_ginn ginn vss 10f ; estimated wire load
 
 .ends int1

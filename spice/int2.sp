@@ -13,7 +13,7 @@ xcore y1p y1n vrefp vrefn vcm vcmi ib y2p y2n selp0 selp1 selp2 selp3 selp4 selp
 .subckt int2_core y1p y1n vrefp vrefn vcm vcmi ib y2p y2n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb outp outn cmfb_cmfb cmfb_ota vdd vss
 
 * amplifier and common-mode feedback
-xota sumn sump outp outn cmfb_ota vbcm ib vdd vss ota2
+xota sumn sump outp outn cmfb_ota vbcm ib rst vdd vss ota2
 xcmfb y2p y2n vcm vbcm cmfb_cmfb p1 p1b p2 p2b vdd vss cmfb cs=30f cc=15f
 
 * integrating capacitors, seven 18.75 fF units a side

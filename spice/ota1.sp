@@ -1,6 +1,6 @@
 * OTA1, gain-boosted folded cascode
 
-.subckt ota1 inp inn outp outn cmfb vbcm ib vdd vss
+.subckt ota1 inp inn outp outn cmfb vbcm ib rst vdd vss
 
 * reference diode
 xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; terminates the 10 uA line, 1.25 uA a square for every mirror
@@ -10,6 +10,10 @@ xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; terminates the 10 uA line, 1.25 
 * their margin at 0.77 V out at ss_hot.
 xbp_n vbpc vbcm vss vss sg13_lv_nmos w=3.675u l=0.5u ng=1 ; 10.6 uA, one finger of the sinks
 xbp_d vbpc vbpc vdd vdd sg13_lv_pmos w=0.9u l=0.3u ; sets vbpc near 0.5 V, 0.38 V at ss_hot
+* The diode and the replica below hold each other off from a supply ramp: with vbcm low the
+* diode carries no current, vbpc sits near vdd and the replica cascode is off. At ss_cold vbcm
+* stayed 0.14 V low for 13 cycles after reset. A weak pull-down in reset starts the loop.
+xbp_r vbpc rst vss vss sg13_lv_nmos w=0.3u l=1u ; start-up in reset
 
 * replica of a sink slice
 * One finger of the sinks at its own drain voltage, so vbcm lands within 4 mV of the gate

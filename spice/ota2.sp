@@ -1,6 +1,6 @@
 * OTA2, gain-boosted folded cascode
 
-.subckt ota2 inp inn outp outn cmfb vbcm ib vdd vss
+.subckt ota2 inp inn outp outn cmfb vbcm ib rst vdd vss
 
 * reference diode
 xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; terminates the 10 uA line, 1.25 uA a square for every mirror
@@ -9,6 +9,9 @@ xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; terminates the 10 uA line, 1.25 
 * The wide diode puts src_p and src_n near 0.9 V, so the top pair keeps 0.12 V of margin at 0.77 V out.
 xbp_n vbpc vbcm vss vss sg13_lv_nmos w=7.35u l=1u ng=2 ; 10.6 uA, two fingers of the sinks
 xbp_d vbpc vbpc vdd vdd sg13_lv_pmos w=0.45u l=0.3u ; sets vbpc near 0.4 V
+* The diode and the replica below hold each other off from a supply ramp, as in OTA1, so a
+* weak pull-down in reset starts the loop.
+xbp_r vbpc rst vss vss sg13_lv_nmos w=0.3u l=1u ; start-up in reset
 
 * replica of a sink slice
 * Two fingers of the sinks at their own drain voltage, so vbcm lands near the gate that the

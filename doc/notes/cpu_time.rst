@@ -1,28 +1,14 @@
 CPU time of the whole modulator
 ===============================
 
-A whole-modulator cycle at tt costs about 1.8 s of CPU with 481 MOSFETs, against a budget of
-1.3 s and 400 MOSFETs. Both budgets are still missed, and the device budget note gives the rest
-of the device cut. The figures below are user times of one ngspice process with one thread,
-while other simulations shared the machine (load average 3 to 6), so times vary by about 20%.
-The Newton iteration count is the steadier guide, because nearly all the time goes into the PSP
-evaluations (40 s of 45 s in one run of the first deck below), at 5 us to 7 us per device and
-iteration.
+A whole-modulator cycle costs 1.9 s to 2.3 s of CPU with 512 MOSFETs, against a budget of
+1.3 s and 400 MOSFETs. Both budgets are still missed. The device budget note gives the count of
+each block. The figures below are user times of one ngspice process with one thread, while other
+simulations shared the machine, so times vary by about 20%. The Newton iteration count is the
+steadier guide, because nearly all the time goes into the PSP evaluations (40 s of 45 s in one
+run of the first deck below), at 4 us to 7 us per device and iteration.
 
-Devices
--------
-
-============  =======  ==========================================================
-block         MOSFETs  note
-============  =======  ==========================================================
-int1          104      66 switches, 26 OTA1, 12 CMFB
-int2          104      66 switches, 26 OTA2, 12 CMFB
-comparator    7 x 21
-dacdrv        70       precharged gates, 10 devices an element
-clkgen        50
-bias          6
-total         481      counted in the netlists of ``signoff sim ... mod_dc``
-============  =======  ==========================================================
+The sections up to "After the corner repairs" record the work on the 481-device netlist.
 
 Solver settings of the modulator decks
 --------------------------------------
@@ -150,8 +136,8 @@ The CPU minutes take 1.8 s a cycle at every corner, which only the tt runs confi
 partial benches (about 45 CPU minutes), a whole sign-off run then needs about 186 CPU minutes,
 against the 150 that a 120-minute CI run on 2 cores allows. Each limit in ``minutes`` is about
 twice the time at tt, for a loaded machine and the slow corners. ``make typ`` runs mod_dc at
-vin = 0 and mod_sine, about 47 minutes together. mod_sine runs with ``xtrtol=3``, because at 7 it
-stopped with "timestep too small" (see the note on that failure).
+vin = 0 and mod_sine, about 47 minutes together. mod_sine ran with ``xtrtol=3``, because at 7 it
+stopped with "timestep too small", until the cause was found (see the note on that failure).
 
 After the corner repairs
 ------------------------
@@ -165,3 +151,98 @@ with the device count, so about 1.9 s a cycle is expected at tt; the CI run reco
 The CI run on commit 8b7c17f (512 MOSFETs) took 72.3 minutes of wall time and 237 CPU-minutes
 on 8 cores, with mod_sine the longest single run at about 50 CPU-minutes; it gave 58.36 dB.
 This is over the 150 CPU-minutes that a 2-core CI machine allows, so ``cpu_budget`` stays pending.
+
+Whole modulator with 512 MOSFETs
+--------------------------------
+
+The 8-cycle decks below were made as described above from the decks of commit 54cec1f (the
+last row from dd607c1) and run one to three at a time on 8 cores. The iterations are the transient iterations that ``rusage
+all`` reports, without the operating point (667 iterations at tt).
+
+==============================================  =======  ======  ========  ========  ==========
+deck                                            MOSFETs  time s  accepted  rejected  iterations
+==============================================  =======  ======  ========  ========  ==========
+54cec1f at tt                                   512      18.7    1225      429       6523
+54cec1f at ss_cold                              512      19.4    1207      407       6431
+54cec1f at ss_hot                               512      17.4    1168      353       6077
+54cec1f at ff_cold                              512      25.0    1329      420       6756
+``.option maxord=3``                            512      20.4    1225      429       6523
+bench clock from a B source with tanh edges     512      23.2    1178      452       8784
+comparator clock from c1, with phase 1          512      17.8    1219      399       6392
+decoupling without contact resistor (dd607c1)   512      17.5    1218      416       6531
+==============================================  =======  ======  ========  ========  ==========
+
+The accepted points of one running cycle split as in the table of the 481-device netlist: about
+75 from the clock falling to 3.5 ns, 14 around the sel edges and 65 from the clock rising to
+11.3 ns. The steps there are 15 ps to 25 ps for about 1.2 ns after each clock edge, set by
+whichever of the clock generator, the DAC drivers, the bootstraps and the flash is switching.
+None of the changes in the table pays. ``maxord=3`` left every count unchanged. A clock without
+breakpoints saves 4% of the accepted points but costs 35% more iterations, and a comparator
+clock that rises with phase 1, so that the flash and the phase 1 edge share their steps, saves 2%
+of the iterations, too little for a change of the clock generator and the DWA timing. The
+decoupling change was taken back (see the note on the mod_sine failure).
+
+Each whole mod_dc run below is ``signoff sim signoff/gazrel.toml mod_dc --corner C --at vin=V``,
+three at a time, with the CPU time of the command. A run covers 163.5 cycles.
+
+=========  =====  =========  =====  =========  =====
+corner     vin V  54cec1f    CPU s  dd607c1    CPU s
+                  mean code         mean code
+=========  =====  =========  =====  =========  =====
+tt         -0.2   1.5000     358    1.5000     370
+tt         0      3.5078     337    3.5000     310
+tt         +0.2   5.5000     353    5.5000     379
+ss_cold    0      3.5000     360    3.4922     329
+ss_hot     0      3.5000     327    3.5000     372
+ff_cold    0      3.5156     379    not run
+=========  =====  =========  =====  =========  =====
+
+The runs cost 1.9 s to 2.3 s a cycle, 2.15 s on average, with no corner clearly dearer than tt.
+The supply current at tt and vin = 0 was 0.9648 mA in both. On dd607c1, startup gave 8 cycles at
+tt (238 s) and 13 at ss_hot (200 s), and int1_step 0.13% at tt and 0.40% at ss_cold.
+
+Settling before the averaged codes
+----------------------------------
+
+The mean of the 128 codes that follow N settling cycles, taken from the codes of the same runs
+(54cec1f), shows whether mod_dc could settle for less than 32 cycles.
+
+=========  =====  ======  ======  ======  ======  ======  ======
+corner     vin V  N = 8   12      16      20      24      32
+=========  =====  ======  ======  ======  ======  ======  ======
+tt         -0.2   1.5000  1.5000  1.5000  1.5000  1.5000  1.5000
+tt         0      3.5156  3.5000  3.4922  3.5000  3.5078  3.5078
+tt         +0.2   5.4766  5.5000  5.5078  5.5000  5.5000  5.5000
+ss_cold    0      3.5000  3.5000  3.4922  3.5000  3.5078  3.5000
+ss_hot     0      3.4844  3.5000  3.5000  3.4922  3.5000  3.5000
+ff_cold    0      3.5312  3.5312  3.5234  3.5234  3.5312  3.5156
+=========  =====  ======  ======  ======  ======  ======  ======
+
+The first eight to ten codes after reset swing between 0 and 7. Every shorter settling moves the window by whole cycles, so its mean differs from the present one
+by one or two codes (0.1% to 0.2% FS) at some corner and input, and none of them equals the
+present mean everywhere. mod_dc keeps 32 cycles. The count also sits in ``benches/dc_record.sp``
+and ``measure/post.py``, which would change together.
+
+Estimate of a whole sign-off run
+--------------------------------
+
+A CI run simulates 1962 cycles of mod_dc (12 runs), 910 of mod_overload (4 runs), 448 of startup
+(4 runs of 2 x 56) and 1043.5 of mod_sine. At 2.15 s a cycle, the first three take 119 CPU
+minutes. mod_sine at ``xtrtol=3`` took 3160 s (3.0 s a cycle, 58.36 dB) in ``signoff sim
+signoff/gazrel.toml mod_sine --corner tt`` on 54cec1f, and the partial benches take about 45
+minutes. The estimate is then about 217 CPU minutes, against 237 measured in the CI run on 8b7c17f
+and 150 allowed. The earlier estimate for the 481-device netlist, at 1.8 s a cycle, gave
+186.
+Without a cut of about 30% in devices or in Newton iterations a cycle, the budget stays out of
+reach, and the device budget note gives the cuts that remain open.
+
+After the reset changes
+-----------------------
+
+The reset changes add one start-up device to each OTA (514 MOSFETs), turn the output reset
+switches of integrator 1 into PMOS, and drop the estimated wire loads of integrator 1. The
+8-cycle deck written from ``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0`` on
+8d0382d and cut as above ran in 18.7 s with 1176 accepted and 415 rejected points and 6382
+transient iterations, against 18.2 s, 1225, 429 and 6523 for the deck of 54cec1f run beside it
+on the same machine. The start-up devices carry no current outside reset, so the cost of a
+cycle is unchanged within the spread of the machine load.

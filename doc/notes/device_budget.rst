@@ -1,19 +1,21 @@
 Device budget of the whole modulator
 ====================================
 
-The whole modulator has 481 MOSFETs, against a budget of 400, counted in the netlists that
-``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0`` writes. The budget is not met.
+The whole modulator has 512 MOSFETs, against a budget of 400, counted in the subcircuits of the
+netlist that ``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0`` writes (commit
+54cec1f). The budget is not met.
 
-============  =======  =========================================
+============  =======  ==============================================================
 block         MOSFETs  note
-============  =======  =========================================
-int1          104      66 switches, 26 OTA1, 12 CMFB
-int2          104      66 switches, 26 OTA2, 12 CMFB
-comparator    7 x 21
-dacdrv        84       static NAND and NOR gates
+============  =======  ==============================================================
+int1          112      26 OTA1, 14 CMFB, 2 bootstraps of 9, 54 switches, inverter, dummy
+int2          110      26 OTA2, 14 CMFB, 2 bootstraps of 9, 52 switches and inverter
+comparator    7 x 21   input quad and tail 5, latch 4, precharge 2, buffers 4, SR 6
+dacdrv        84       static NAND and NOR gates and inverters, 12 an element
 clkgen        50
-bias          6
-============  =======  =========================================
+bias          9
+total         512
+============  =======  ==============================================================
 
 Attempts
 --------
@@ -37,7 +39,11 @@ Two cuts were tried inside the comparator and the DAC driver, without touching t
 Further cuts inside these two blocks cost more than they save. A latch without its output
 inverters gives the stored-state hysteresis described in the comparator hysteresis note, and the
 four outputs of each DAC element drive switches of both polarities, so each needs a full-swing
-driver.
+driver. The write devices of the latch cannot be PMOS driven straight from the StrongARM outputs
+(-4 devices a comparator) for the same reason, because a PMOS write device loads its output by
+the state stored on its drain. Integrator 2 alone would save 12 devices with the proposal below.
+Moving the comparator clock onto the phase 1 edge saved 2% of the Newton iterations of 8 cycles
+and was not kept (see the CPU time note).
 
 Proposal for the integrators
 ----------------------------

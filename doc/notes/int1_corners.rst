@@ -155,9 +155,13 @@ CMFB with its 15 fF switched capacitors brings it down with a time constant of a
 cycles. The summing nodes follow it through Ci, so the top plates draw up to 12 uA on average
 from vcmi, and the follower's output resistance in weak inversion (about 4 kohm) turns that
 into the droop. Tying the CMFB line to vbcm in reset brought the output down only to 0.85 V and
-the worst droop to 25 mV, so that change was not kept. The requirement that vcmi stays within
-10 mV from the first cycle after reset is not met, and the fix belongs to the reset of the
-output common mode.
+the worst droop to 25 mV, so that change was not kept.
+
+The output switches of the reset were the cause. They were NMOS with the source at vcm, which
+are nearly off at the slow corners, so the outputs were never held at vcm in reset. They are now
+4 um PMOS, and in the same copy of ``int1_step`` vcmi stays within 6 mV of its settled value at
+ss_cold and within 4 mV at ss_hot from the first cycle. The note on the reset of integrator 1
+gives the cause, the figures and the bias start-up fault found on the way.
 
 Output common mode
 ------------------
@@ -226,16 +230,62 @@ signoff/gazrel.toml int1_loop --corner ss_cold`` on a copy of the merged tree.
    reset (kept, because it also shortens the common-mode recovery after reset): the operating
    point still failed.
 
-The rows stay pending. The output common mode of integrator 1 after reset (near 1.05 V at
-ss_hot) and the CMFB line, which touches only capacitors and gates outside reset, are the next
-suspects.
+The output common mode after reset was fixed next (see the note on the reset of integrator 1),
+which did not change the outcome at ss_cold. Further attempts, each on this tree with the
+command above unless stated:
+
+4. The sparse solver replaced by KLU in the deck's options, with the 4 um PMOS output switches
+   and before the OTA1 start-up device (a copy of the deck run by hand). Every operating point
+   converged. The margins were 90.1, 53.9, 90.2 and 96.8 degrees, the held output common mode
+   was 10.7 mV below vcm and the summing nodes 7.5 mV from vcmi, so the bench voided the margins.
+   The earlier netlist with NMOS output switches gave 53.8 degrees and 10.7 mV in the same way,
+   so the output switches are not the cause of either.
+5. Back on the sparse solver, ``.nodeset v(y1p)=0.6 v(y1n)=0.6``. The first operating point
+   converged, but the held point of phase 1 did not, and ngspice fell back to a transient
+   operating point at time 0, where reset is asserted, so phase 1 read the reset state.
+6. KLU kept in ``benches/int1_loop.sp``, with a 0.15 um by 2 um OTA1 start-up device
+   (``/tmp/c/l_ss_cold_f4``, commit cca637d). The held point of phase 1 failed again in the same
+   way, and the bench read a 11.4 mV common-mode error and no phase 1 crossing.
+7. KLU, with the 0.3 um by 1 um start-up device that was kept (``/tmp/c/l_ss_cold_f5``, commit
+   12d2edf). Every point converged, and the figures are those of attempt 4: 90.1, 53.9, 90.3
+   and 96.8 degrees, voided by a 10.7 mV common-mode error, with the summing nodes 7.3 mV from
+   vcmi.
+
+The rows stay pending at ss_cold. Two figures miss there even when every point converges: the
+phase 1 margin (53.9 degrees against 55, 56.8 with the earlier clock generator) and the
+common-mode error of the held point (10.7 mV against the bench's 10 mV). The held operating point
+of phase 1 is fragile because the gates of the four bootstraps float in phase 1, and a failed
+point is not reported by ngspice as a failure of the ``op`` command.
 
 The faster gate discharge of the bootstrap (design review row 32) moved the summing nodes of
 ``int1_loop`` at ss_hot from 9.1 mV to 10.6 mV from vcmi, over the bench's 10 mV check, so no
 margin is measured there either (``signoff sim signoff/gazrel.toml int1_loop --corner ss_hot``
 on copies of commit 8b7c17f with and without the change). Without the reset switch of the CMFB
 line it read 10.3 mV. The discharge stays fast, because the input switch must be off before the
-references drive the bottom plates, and the rows stay pending.
+references drive the bottom plates.
+
+The summing nodes were still recovering from the reset there. With the reset of the note on the
+reset of integrator 1, ``int1_loop`` at ss_hot measures its margins again. The figures below come
+from ``signoff sim signoff/gazrel.toml BENCH --corner CORNER --out /tmp/c/NAME`` on commit
+12d2edf (``int1_step`` in ``s_CORNER_f5``, ``int1_loop`` in ``l_CORNER_f5``). Margins are in
+degrees, errors in mV. The residual before the change (commit 54cec1f, same command) is in
+brackets.
+
+=========  ================  =====  =======  =====  ========  ======  =======
+corner     residual (%)      pm     hold_pm  cm_pm  cm_hold   cm_err  sum_err
+=========  ================  =====  =======  =====  ========  ======  =======
+tt         0.1345 (0.1324)   91.8   69.8     90.7   103.5     3.6     8.8
+ss_cold    0.4012 (0.4018)   void   void     void   void      10.7    7.3
+ss_hot     0.2978 (0.2901)   98.3   59.6     92.6   107.4     6.4     9.0
+ff_cold    0.1095 (0.1076)   85.8   74.7     90.4   98.2      5.0     5.9
+=========  ================  =====  =======  =====  ========  ======  =======
+
+Before the change ``int1_loop`` gave 91.8, 69.7, 90.7 and 103.6 degrees at tt with 3.5 mV and
+9.3 mV, and 85.8, 74.7, 90.4 and 98.3 degrees at ff_cold with 5.1 mV and 5.9 mV. At ss_hot it
+read 10.6 mV on the summing nodes and voided its margins (59.6 degrees in phase 1 before the
+voiding). The residual grows by up to 0.008 percentage points (at ss_hot), because each 4 um
+PMOS output switch adds its drain junction to an output. The phase 1 margin at ss_hot is 4.6 degrees
+above its limit, and ss_cold stays open for the two figures given above.
 
 At the crossings (``make crossings``, whose table in ``doc/crossings.rst`` has no int1_loop
 column because one of its runs stopped), the int1_loop run logs gave:
@@ -251,3 +301,40 @@ ff_wcs      90.8     75.0      4.8 mV      5.1 mV
 The first two miss the bench's 10 mV check on the summing nodes, as at ss_hot. Every other block
 held its rows at the three crossings (clock window at least 7.16 ns at 49% duty, int1_residual at
 most 0.21%, OTA2 margins at least 76.6 degrees).
+
+With the reset fix, ``signoff sim mk/crossings.toml int1_loop --samples 0 -j 1 --out
+/tmp/c/x_int1_loop_f5`` (commit 12d2edf) gave:
+
+==========  =======  ========  ==========  ==========
+corner      pm       hold pm   CM error    sum error
+==========  =======  ========  ==========  ==========
+ff_hot_low  85.6     75.1      7.5 mV      9.8 mV
+ss_bcs      none     none      7.7 mV      10.9 mV
+ff_wcs      90.8     75.0      4.6 mV      5.1 mV
+==========  =======  ========  ==========  ==========
+
+At ss_bcs the margins before the voiding were 93.4, 60.0, 91.5 and 109.2 degrees.
+
+Without the estimated wire loads
+--------------------------------
+
+Once integrator 1 was drawn for its final netlist, ``spice/int1.sp`` dropped its estimated wire
+loads, and OTA2 got the same start-up device as OTA1. ``signoff sim signoff/gazrel.toml int1_loop
+--corner C`` on commit 8d0382d then gave:
+
+=========  =====  =======  =====  ========  ======  =======
+corner     pm     hold pm  cm     cm hold   CM err  sum err
+=========  =====  =======  =====  ========  ======  =======
+tt         92.0   68.7     90.9   104.8     2.8     8.4
+ss_cold    88.7   52.6     90.9   97.2      9.97    7.1
+ss_hot     98.2   58.5     93.0   108.1     5.8     8.7
+ff_cold    85.5   74.1     90.6   98.9      5.4     5.5
+=========  =====  =======  =====  ========  ======  =======
+
+The held output common mode at ss_cold is now just inside the bench's 10 mV check, so the margins
+count there, and only the hold-phase margin misses its 55 degrees. The hold loop crosses at
+950 MHz at ss_cold (809 MHz at tt), where the gain boosters' own loops are close, as the comment
+on the boosters in ``spice/ota1.sp`` records (at 5 uA a booster the hold margin was 54 degrees at
+ss_cold). The best figure is 53.9 degrees (commit 12d2edf, with the wire loads), and
+``ota1_hold_pm`` stays pending after the attempts above. Note that the CM error at ss_cold is
+only 0.03 mV inside the check.

@@ -1,79 +1,172 @@
 Integrator 1 layout
 ===================
 
-``layout/int1.tcl`` draws integrator 1 (``spice/int1.sp`` with ``spice/ota1.sp`` and
-``spice/cmfb.sp``) in Magic from the kit's own device generators. ``make layout`` writes it to
-``build/layout`` and runs ``signoff run signoff/int1.toml``. Every device's finger width,
-length, fingers a unit and unit count comes from the table at the top of the script, and each
-unit is generated once for its size. The picture ``doc/int1_layout.png`` is made by
+``layout/int1.tcl`` draws integrator 1 (``spice/int1.sp`` with ``spice/ota1.sp``,
+``spice/cmfb.sp`` and ``spice/bootstrap.sp``) in Magic from the kit's own device generators.
+``make layout`` writes it to ``build/layout`` and runs ``signoff run signoff/int1.toml``. Every
+device's finger width, length, fingers a unit and unit count, and every capacitor's plate side,
+comes from the table at the top of the script, so a size change is a table edit. Each unit is
+generated once for its size. The picture ``doc/int1_layout.png`` is made by
 ``layout/int1_png.py`` from ``build/layout/int1.gds``.
 
 Floorplan
 ---------
 
 The capacitor array is on the left: 6 rows of 7 units of 75 fF (7.02 um plates) inside a ring of
-dummies tied to vss, with the four CMFB capacitors in a row above it. The 14 integrating units
-of each side sit in the outer two rows at each end in a checkerboard, and the 7 sampling units
-of each side alternate in the two middle rows. Each half of the array mirrors the other through
-the centre, so the integrating units of both sides share the array's centroid and the sampling
-units of the two sides lie 0.07 of a row either side of it.
+dummies tied to vss, with the four CMFB capacitors in a row above it. The integrating units take
+whole rows, sump the outer two and sumn the two inside them, so each side's 14 units share the
+array's centroid. The 7 sampling units of each side alternate in the two middle rows and lie
+0.07 of a row either side of the centre.
 
-Each plate drops to a third-metal line under its row. Top plates leave through a TopMetal1 tab
-and a TopVia1 in the gap beside the plate. The lines run right to a column of fourth-metal
-trunks, one a net. The summing nodes take the trunks nearest the array, with vss between them,
-and the clock and reset trunks are last.
+The top plates of an integrating row are joined along the row by TopMetal1 bars between the
+plates. Each summing node then has one TopMetal2 strap in a column gap (sump after the last
+column, sumn one gap further in), which takes every row of its node and runs straight down to
+the summing-node devices under the array. No summing node has a metal3 line in the array or a
+trunk, and neither strap crosses a clock or DAC select line.
 
-The transistors stand in 14 rows to the right of the trunks, the summing-node rows lowest:
+All other plates drop to metal3 lines under their row, which run right to a column of
+fourth-metal trunks, one a net. The transistors stand in rows, listed here from the bottom up,
+each with a channel of fifth-metal tracks (one a net) above it:
 
 ==========================  =================================================================
-row                         contents
+rows                        contents
 ==========================  =================================================================
-0                           top-plate, reset and output-reset switches
-1                           input pair, ABBA in units of two fingers, a dummy at each end
-2 to 7                      tail, PMOS sources, PMOS cascodes, NMOS cascodes and boosters,
+under the array             summing-node switches (reset, top-plate), then the input pair,
+                            ABBA in units of two fingers with a dummy at each end
+right of the trunks         tail, PMOS sources, PMOS cascodes, NMOS cascodes and boosters,
                             folding sinks, CMFB sinks (pairs in ABBA order)
-8, 9                        CMFB switches
-10 to 13                    input and reference gates of the bottom plates
+right of the trunks         CMFB and reset switches, CMFB gates, the two bootstrap PMOS rows
+                            (one well on each side's top plate), bootstrap NMOS
+right of the trunks         input switches, reference gates N, reference gates P
 ==========================  =================================================================
 
-Every unit brings its drain, gate and source up to fourth metal, and a channel of fifth-metal
-tracks (one a net) above each row carries them left to the trunks. The tracks of the summing
-nodes come last in their channel, behind a track of the row's body net. Each row has a tap strip
-of its own under it, and the PMOS rows sit in one well each (the input pair's well is its tail
-node).
+The tracks of the rows under the array run right to the trunks. The summing-node tracks come
+last in their channel, with a free slot on each side, and drop to the straps.
+
+The bootstrap nets (the two gates and each side's top, bottom, control and discharge nodes)
+have no trunk, because every track across the trunk column is about 85 um long. They are joined by
+fourth-metal lines beside their rows, and the two boost capacitors (12.86 um plates) stand right
+of those lines. The N side's gate is joined left of the rows, because its switches are the left
+half of the input-switch row.
 
 The wires are drawn by the script's own straight-line procedures from the placement. There is
-no router. The row channels leave room to the right of every row, so resized or added devices
-(a bootstrapped input switch, for example) can be placed without moving the array.
+no router.
 
 State
 -----
 
-These figures come from ``signoff run signoff/int1.toml`` on this layout.
+These figures come from commit 21de834. DRC, LVS and the extracted capacitance come from
+``signoff run signoff/int1.toml --only drc,lvs,pex`` and the extracted netlist
+``build/signoff/int1/netlists/int1.spice``. Each residual comes from ``signoff sim
+signoff/int1.toml int1_step --corner CORNER --out DIR``.
 
 ==================  ==================================================================
 check               result
 ==================  ==================================================================
 DRC (KLayout)       no violation
-LVS                 matched by ``signoff extract signoff/int1.toml int1``. The run's lvs
-                    check refuses the schematic while ``spice/int1.sp`` still holds its
-                    estimated wire loads (``cw_*``).
-area                76602 um2
-int1_residual       extracted netlist: 3.46% at tt, 21.9% at ss_cold, 14.3% at ss_hot and
-                    0.85% at ff_cold, against 0.5% (schematic at tt: 0.21%)
+LVS                 match
+area                84704 um2
+sump                53.5 fF extracted, 30.9 fF of it wiring
+sumn                49.8 fF extracted, 27.2 fF of it wiring
+int1_residual       see the table below, against 0.5%
 ==================  ==================================================================
 
-Every step falls short of the ideal change, and more so at the slow corners, which points at
-settling against the wiring loads. Magic extracts about 170 fF on each summing node (100 fF of
-it to vss and 33 fF between sump and sumn), against the 10 fF estimated in the schematic. Most
-of it is on the summing-node lines under the array and on their trunk and channel tracks, which
-together run about 600 um. The summing nodes couple under 1 fF to any clock line and not
-measurably to the DAC select lines. Shorter summing-node wiring (the OTA input pair next to the
-array, the integrating units' top plates joined in TopMetal1 inside the array) is the next step.
+Magic gives each 7.02 um unit 0.67 fF from top plate to bottom plate and 0.95 fF from top plate
+to substrate of its own (from the extraction of a lone unit). The 14 units of a summing node
+carry 22.6 fF of it, which the wiring figures leave out. The plate-to-plate part adds to the
+sampling and integrating units alike, so it leaves their ratio unchanged.
+
+=========  =========  =======  =======  ======  ======
+corner     residual   up       down     bottom  top
+           (%)        (%)      (%)      (%)     (%)
+=========  =========  =======  =======  ======  ======
+tt         0.276      -0.021   -0.223   -0.276  -0.029
+ss_cold    1.203      -0.505   -1.183   -1.203  -0.237
+ss_hot     1.127      -0.834   -1.127   -0.969  -0.616
+ff_cold    0.246      +0.176   -0.184   -0.246  +0.147
+=========  =========  =======  =======  ======  ======
+
+The whole run, ``signoff run signoff/int1.toml -j 2`` on the same commit, gave the same four
+residuals, caught the planted unit-gap fault by DRC, and ended in SIGNOFF FAIL only because the
+pending list still holds a row for LVS, under which nothing fails any more.
+
+On the schematic, with its estimated wire loads removed, the same bench gives 0.114% at tt and
+0.279% at ss_cold (``signoff sim signoff/gazrel.toml int1_step``). The layout therefore misses
+``int1_residual`` at ss_cold and ss_hot and meets it at tt and ff_cold.
+
+Commit 7910c89 draws the reset changes that followed (the output reset switches became 4 um
+PMOS in the row of PMOS gates, and OTA1 gained its 0.3 um by 1 um start-up device beside the
+cascode bias). ``signoff run signoff/int1.toml --only drc,lvs,pex`` gives no DRC violation, an
+LVS match and 85643 um2, and ``signoff sim signoff/int1.toml int1_step`` gives 1.260% at ss_cold
+and 1.139% at ss_hot on the extracted netlist. The CI run recorded in the sign-off figures gives
+all four corners.
+
+Where the slow corners lose
+---------------------------
+
+Copies of the ss_cold deck of the fourth attempt below (1.23%) were run by hand with groups of
+the extracted capacitors taken out:
+
+=================================  =========  ============================================
+capacitors taken out               residual   note
+=================================  =========  ============================================
+none                               1.23%
+all                                0.32%      close to the schematic
+bootstrap nets                     1.00%      the down and bottom cases gain 0.5%
+OTA1 inner nets (fold, tail)       1.32%
+summing nodes                      0.66%      includes the units' own plate-to-plate part
+bottom plates                      1.92%      includes the units' own plate-to-plate part
+sampling top plates                1.98%      includes the units' own plate-to-plate part
+=================================  =========  ============================================
+
+Taking out the units' own plate-to-plate capacitance on one side moves the ratio of sampling to
+integrating capacitance by 0.8%, which accounts for most of the last three rows. The summing-node
+wiring itself therefore costs little. The bootstrapped gates cost the most, and the rest is
+spread over the bottom plates (about 95 fF each, mostly to the neighbouring bottom-plate lines
+and trunks) and the other nets. The boost capacitor is sized for about 40 fF of gate load and
+the schematic estimated 10 fF of gate wiring. The drawn gates carry 22 fF (sump side) and 18 fF
+of wiring, and each top plate 15 fF, so the boosted gate at ss_cold rises more slowly than on
+the schematic.
+
+Attempts at the slow corners
+----------------------------
+
+Every attempt was run with ``signoff sim signoff/int1.toml int1_step --corner CORNER``.
+
+1. First redraw (be1d18e), with the bootstrap nets on trunks like every other net: 0.196% at
+   tt, 13.4% at ss_cold and 11.1% at ss_hot. The gates carried 79 fF each. A copy of the
+   ss_cold deck with more nodes saved showed the boost collapsing: the bottom plate of the
+   boost capacitor rose to 0.35 V against an input of 0.62 V, the gate to 1.0 V, and the
+   sampling bottom plates ended phase 1 far from the input, so the integrator drifted.
+2. Bootstrap nets joined beside their rows and the boost capacitors moved beside them
+   (56eee5d): 48.4% at ss_cold and 14.4% at ss_hot, with the output drifting by up to 0.6 V in
+   the rest cycles. The gates fell to 52 fF, but their coupling to each other, which rises with
+   both, fell from 24 fF to 10 fF. This was not traced further.
+3. Bootstrap tracks first in their channels (shortest vertical runs), the input switches grouped
+   by side and the N gate joined left of the rows (working tree before ea79bf3): 1.23% at
+   ss_cold and 1.15% at ss_hot, with the gates at 22 fF and 18 fF.
+4. The bottom-plate switch rows moved down beside the sampling units (ea79bf3): the bottom
+   plates fell from 116 fF to 96 fF, but the OTA's inner nets grew, and ss_cold gave 1.54%.
+5. The clock trunks of opposite phases moved apart and the channel tracks put in trunk order
+   (adf8f29): 4.41% at ss_cold and 4.45% at ss_hot, with a drift in the rest cycles.
+6. Attempt 3 with a free track slot on each side of the summing-node tracks and 1.64 um
+   TopMetal1 joins (21de834): the table above.
+
+The next step is on the schematic side: a larger boost capacitor or a smaller gate load, or a
+bootstrap per half of the input switches, and shorter bottom-plate lines.
 
 Failures met on the way
 -----------------------
 
+- The TopMetal1 tab of a CMFB plate, drawn at its line's height, stood partly beyond the smaller
+  plates (4.42 um and 3.11 um) and left a notch narrower than 1.64 um (TM1.a) and TopMetal1
+  within 0.6 um of the MIM (MIM.e). The tab now stays within the plate's contact and meets its
+  via with a square of its own, 0.3 um further out.
+- With the transistor rows started level with the rows under the array, the tracks of both ran
+  through the trunk column at the same heights and broke the metal5 spacing (M5.b). The rows
+  right of the trunks start above the rows under the array again.
+- The first redraw put the bootstrapped gates on trunks, which collapsed the boost at the slow
+  corners (attempt 1 above).
 - The trunks overlapped the first device rows, which shorted several ports. The device rows now
   start after the last trunk.
 - The generator's cells with ``nf = 1`` label their drain and source D and S, not D0 and S1, so
@@ -91,5 +184,5 @@ Failures met on the way
   for 12 second-level and 6 third-level vias and LVS on the written GDS found open drains, while
   Magic's own extraction of the .mag was connected. Vias are now centred on the 5 nm grid first.
 - Units 1 um apart let the stubs of neighbouring single-finger devices short and break the
-  metal-1 and via spacing rules. They are now 2.4 um apart, and the planted fault
-  ``tests/faults/int1_unit_gap.patch`` puts the 1 um back.
+  metal-1, metal-2, metal-3 and via spacing rules. They are now 2.4 um apart, and the planted
+  fault ``tests/faults/int1_unit_gap.patch`` puts the 1 um back.

@@ -24,3 +24,31 @@ The supply ramp is 12 cycles, so reset is released on a clock edge, and the comm
 0.2 ns before the end of each phase 2, where the CMFB refreshes. The records are named
 ``startup_cmfb_low.dat`` and ``startup_cmfb_high.dat`` in an explicit branch. The CI run then
 read 6 cycles at tt and 14 at ss_hot; ss_cold still does not settle.
+
+Integrator 1 after the reset fix
+--------------------------------
+
+The reset of integrator 1 now holds its outputs near vcm and starts the bias of OTA1 (see the
+note on the reset of integrator 1). ``signoff sim signoff/gazrel.toml startup --corner CORNER``
+on commit 12d2edf gave the figures below. The figures before the change are those of the same
+command on commit 54cec1f at ss_cold and ff_cold, and of the CI run on commit 8b7c17f at tt and
+ss_hot. The common mode is read at the instants given above, counted from the first cycle
+after the release of reset.
+
+=========  ==========  ===========  =====================================================
+corner     before      after        what sets the figure after the change
+=========  ==========  ===========  =====================================================
+tt         7           6            y2
+ss_cold    41          41           y2, and then y1 once the modulator overloads
+ss_hot     13          13           y2
+ff_cold    6           7            y2
+=========  ==========  ===========  =====================================================
+
+At ss_cold the output common mode of integrator 1 is 55 mV below vcm in the first cycle with the
+CMFB lines started at 0 V and 156 mV below with the lines started at vdd, and it is within 20 mV
+from cycle 4 and cycle 8. With the lines started at 0 V, y2 then climbs to 0.95 V while the
+vbcm of OTA2 falls, y1 leaves the window in cycle 16, and from cycle 18 it rails differentially
+(1.08 V and 0.04 V, which reads as 40 mV below vcm) until cycle 33. OTA2 has the same bias loop as OTA1 (a PMOS cascode diode fed
+from vbcm, and a replica whose cascode sits on that diode), and a copy of this bench with its
+nodes saved shows the vbcm of OTA2 at 0.24 V at the release, falling to 0.09 V by cycle 30. The
+start-up device of OTA1 is the candidate fix there as well.

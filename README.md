@@ -27,30 +27,26 @@ Verilator.
 
 ## Results
 
-Every figure below comes from the schematic (junction areas from the kit, estimated wire loads),
-simulated in ngspice. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit 8b7c17f;
-the commits after it change only documents and the wording of the pending list.
-`doc/signoff_runs.rst` lists every figure of that run at every corner. The model is not built yet.
+Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted.
+"CI" is the `signoff run` of `.ci/run` on a clean clone of commit 2f512fd (57.0 minutes of wall
+time, 192 CPU-minutes on 8 cores); `doc/signoff_runs.rst` lists every figure of that run at every
+corner. The model is not built yet.
 
 | figure | tt | worst corner | limit |
 |---|---|---|---|
-| SNDR, -3 dBFS tone, 1024 samples | 58.4 dB | tt only | at least 58 dB |
-| mean code error at vin = -0.2, 0, +0.2 V | 0.00, 0.10, 0.00 % FS | 0.20 % FS (ff_cold, 0 V) | at most 2 % FS |
-| supply current at vin = 0 (DWA core not counted) | 0.96 mA | tt only | at most 4.5 mA |
-| start-up, CMFB lines from either extreme | 7 cycles | 13 (ss_hot); ss_cold does not settle in 40 | at most 32 cycles |
-| OTA1 phase margin, phase 2 and phase 1 | 91.8, 69.7 deg | 85.8, 74.7 deg (ff_cold); none at ss_cold and ss_hot | at least 55 deg |
-| OTA1 common-mode loop margin, phase 2 and phase 1 | 90.7, 103.6 deg | as OTA1 | at least 55 deg |
-| integrator-1 residual, worst of four steps | 0.13 % | 0.40 % (ss_cold) | at most 0.5 % |
-| OTA2 phase margin, phase 2 and phase 1 | 92.1, 77.4 deg | 89.6 deg (ff_cold), 77.4 deg (tt) | at least 55 deg |
-| comparator offset sigma, 30 samples, comparator 4 and 7 | 8.4, 12.9 mV | tt only | at most 15 mV |
-| mean code error after overload, vin = 0.2 V | 0.00 % FS | 0.59 % FS (ss_cold) | at most 2 % FS |
-| integration window at 49% clock duty | 7.35 ns | 7.05 ns (ss_cold) | at least 6.7 ns |
+| SNDR, -3 dBFS tone, 1024 samples | 61.35 dB | tt only | at least 58 dB |
+| supply current at vin = 0 (DWA core not counted) | 0.95 mA | tt only | at most 4.5 mA |
+| start-up, CMFB lines from either extreme | 4 cycles | 7 (ss_cold) | at most 32 cycles |
+| OTA1 hold-phase margin | 68.7 deg | 52.6 deg (ss_cold, missed) | at least 55 deg |
+| integrator-1 residual, schematic | 0.11 % | 0.28 % (ss_cold) | at most 0.5 % |
+| integrator-1 residual, extracted | 0.27 % | 1.25 % (ss_cold, missed) | at most 0.5 % |
+| comparator offset sigma, 30 samples, comparator 4 and 7 | 8.3, 14.9 mV | tt only | at most 15 mV |
+| start-up at every corner, OTA2 margins, clock rows | met | met | |
 
-At ss_cold and ss_hot the loop bench of integrator 1 gives no margin (its operating point fails
-at ss_cold, and its summing nodes sit 10.6 mV off at ss_hot against its 10 mV check), start-up at
-ss_cold does not settle, and the layout of integrator 1 is drawn from an earlier netlist, so its
-LVS and extracted residual are open. The model, the DWA benches and the datasheet are not built
-yet. `signoff/pending` lists every open item with its reason.
+mean_code and overload_recovery give no figure in that run for 4 of their 16 runs, which stopped
+with "timestep too small" (mod_dc at ss_cold and ss_hot, mod_overload at ss_cold and ff_cold);
+the other runs meet their rows. The model, the DWA benches and the datasheet are not built yet.
+`signoff/pending` lists every open item with its reason.
 
 ## Using it
 
@@ -61,7 +57,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilato
     make test    # unit tests, layout, then signoff run on every configuration, then the open items
 
 `make typ` takes about 50 minutes, most of it in the 1044-cycle SNDR run (about 1.8 s of CPU a
-cycle, `doc/notes/cpu_time.rst`). `make test` took 72 minutes on 8 cores (237 CPU-minutes) (see
+cycle, `doc/notes/cpu_time.rst`). `make test` took 57 minutes on 8 cores (192 CPU-minutes) (see
 `doc/signoff_runs.rst`). A missing tool, kit or library stops either target with a message that
 names it. Three more targets run outside CI:
 
@@ -95,9 +91,10 @@ The three clock rows hold at 49, 50 and 51% clock duty, because the datasheet al
 
 Integrator 1 is drawn by `layout/int1.tcl` and has its own configuration, `signoff/int1.toml`
 (kind analog), which includes the locked `signoff/int1.limits.toml` and judges DRC, LVS and
-`int1_residual` on the extracted netlist at every corner. The layout is still of an earlier
-netlist, so LVS and the extracted residual stand on the pending list, and `signoff/gazrel.toml`
-simulates the schematic of integrator 1 with its estimated wire loads until the layout matches.
+`int1_residual` on the extracted netlist at every corner. The layout is drawn for the final
+netlist and passes DRC and LVS, but its extracted residual misses 0.5% at ss_cold and ss_hot, so
+`signoff/gazrel.toml` still simulates the schematic of integrator 1, now without estimated wire
+loads.
 
 Two faults are planted. `tests/faults/clkgen_no_replica.patch` starts phase 1 from the p2 line
 instead of the DAC-gate replica, and `clock_gap` must catch it.
