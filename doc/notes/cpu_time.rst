@@ -246,3 +246,12 @@ switches of integrator 1 into PMOS, and drop the estimated wire loads of integra
 transient iterations, against 18.2 s, 1225, 429 and 6523 for the deck of 54cec1f run beside it
 on the same machine. The start-up devices carry no current outside reset, so the cost of a
 cycle is unchanged within the spread of the machine load.
+
+Working commits
+---------------
+
+The commits named here after 54cec1f and before 3002190 (among them dd607c1, 12d2edf, cca637d,
+8d0382d, 444c010, 2f512fd and the layout attempts) were working commits that were lost when the
+machine that held them shut down. Their changes landed together in commit 3002190, and they
+cannot be checked out; the figures keep their names so that the order of the attempts stays
+readable.

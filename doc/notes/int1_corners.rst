@@ -338,3 +338,12 @@ on the boosters in ``spice/ota1.sp`` records (at 5 uA a booster the hold margin 
 ss_cold). The best figure is 53.9 degrees (commit 12d2edf, with the wire loads), and
 ``ota1_hold_pm`` stays pending after the attempts above. Note that the CM error at ss_cold is
 only 0.03 mV inside the check.
+
+Working commits
+---------------
+
+The commits named here after 54cec1f and before 3002190 (among them dd607c1, 12d2edf, cca637d,
+8d0382d, 444c010, 2f512fd and the layout attempts) were working commits that were lost when the
+machine that held them shut down. Their changes landed together in commit 3002190, and they
+cannot be checked out; the figures keep their names so that the order of the attempts stays
+readable.

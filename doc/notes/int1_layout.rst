@@ -186,3 +186,12 @@ Failures met on the way
 - Units 1 um apart let the stubs of neighbouring single-finger devices short and break the
   metal-1, metal-2, metal-3 and via spacing rules. They are now 2.4 um apart, and the planted
   fault ``tests/faults/int1_unit_gap.patch`` puts the 1 um back.
+
+Working commits
+---------------
+
+The commits named here after 54cec1f and before 3002190 (among them dd607c1, 12d2edf, cca637d,
+8d0382d, 444c010, 2f512fd and the layout attempts) were working commits that were lost when the
+machine that held them shut down. Their changes landed together in commit 3002190, and they
+cannot be checked out; the figures keep their names so that the order of the attempts stays
+readable.

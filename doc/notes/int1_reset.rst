@@ -91,3 +91,12 @@ ss_cold`` gives 7 cycles (4 with the CMFB lines started at 0 V, 7 started at vdd
 before, and ``int2_loop`` gives 101.5, 77.5, 87.5 and 106.7 degrees at ss_cold, the same as before
 the change to the first decimal. comp_offset holds OTA2's start-up device off, because its bench
 has no reset.
+
+Working commits
+---------------
+
+The commits named here after 54cec1f and before 3002190 (among them dd607c1, 12d2edf, cca637d,
+8d0382d, 444c010, 2f512fd and the layout attempts) were working commits that were lost when the
+machine that held them shut down. Their changes landed together in commit 3002190, and they
+cannot be checked out; the figures keep their names so that the order of the attempts stays
+readable.

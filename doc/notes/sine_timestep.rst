@@ -92,3 +92,12 @@ signoff/gazrel.toml mod_dc --corner ss_cold --at vin=-0.2`` finished with a mean
 (0% FS), and ``mod_overload --corner ss_cold --at vin=0.2`` with 5.5000 (0% FS). As for mod_sine,
 this moves the run past the places where it stopped and shows no setting to be safe, and it costs
 about 40% more time a cycle, so the decks keep ``xtrtol=7`` until the cause is found.
+
+Working commits
+---------------
+
+The commits named here after 54cec1f and before 3002190 (among them dd607c1, 12d2edf, cca637d,
+8d0382d, 444c010, 2f512fd and the layout attempts) were working commits that were lost when the
+machine that held them shut down. Their changes landed together in commit 3002190, and they
+cannot be checked out; the figures keep their names so that the order of the attempts stays
+readable.

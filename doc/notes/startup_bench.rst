@@ -52,3 +52,12 @@ vbcm of OTA2 falls, y1 leaves the window in cycle 16, and from cycle 18 it rails
 from vbcm, and a replica whose cascode sits on that diode), and a copy of this bench with its
 nodes saved shows the vbcm of OTA2 at 0.24 V at the release, falling to 0.09 V by cycle 30. The
 start-up device of OTA1 is the candidate fix there as well.
+
+Working commits
+---------------
+
+The commits named here after 54cec1f and before 3002190 (among them dd607c1, 12d2edf, cca637d,
+8d0382d, 444c010, 2f512fd and the layout attempts) were working commits that were lost when the
+machine that held them shut down. Their changes landed together in commit 3002190, and they
+cannot be checked out; the figures keep their names so that the order of the attempts stays
+readable.

@@ -28,7 +28,7 @@ Verilator.
 ## Results
 
 Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted.
-"CI" is the `signoff run` of `.ci/run` on a clean clone of commit 2f512fd (57.0 minutes of wall
+"CI" is the `signoff run` of `.ci/run` on a clean clone of commit 2f512fd, a working commit with the sources of 3002190 that was lost before it landed (57.0 minutes of wall
 time, 192 CPU-minutes on 8 cores); `doc/signoff_runs.rst` lists every figure of that run at every
 corner. The model is not built yet.
 
