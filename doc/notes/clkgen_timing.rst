@@ -69,3 +69,52 @@ the gap from the DAC gates to phase 1 still follows the DAC drivers, which turn 
 Moving the end of phase 2 broke ``int1_step``, which stopped its transient 1 ns after its last
 cycle and then missed the last p2e fall (0.8 ns after the clock edge at ss_hot) with "the top
 case was not measured". The bench now runs 3 ns past its last cycle.
+
+Sharper phase edges
+-------------------
+
+About 88% of the accepted time points of a whole-modulator cycle fall within 3 ns of the two
+clock edges, where the steps are 15 ps to 25 ps. Sharper phase edges were tried to see whether
+they shorten those windows. Each try widened the devices of both chains by the factor given,
+without adding a device. Every figure is from ``clkgen_timing`` at tt and duty 0.5, and from the
+8-cycle whole-modulator deck of the CPU time note (section "Timing of 8 cycles"), made from the
+deck that ``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0`` wrote on 5161ae6
+with the clock generator replaced. The bench runs are ``build/c/proj2/build/v1_tt`` and
+``v2_tt`` and ``build/c/proj4/build/v3_tt``, and the 8-cycle decks sit in ``build/c/cyc8`` under
+``base``, ``v1``, ``v2`` and ``v3``.
+
+#. The c, pb, p, eb and e stages and the clk_cmp driver twice as wide.
+#. As 1, and the NOR pull-downs twice as wide.
+#. The c, pb, p, eb and e stages, the NOR pull-downs and the clk_cmp driver three times as
+   wide, and the NOR pull-ups twice as wide.
+
+=======  ========  =======  ========  =========  ========  ========  ==========
+netlist  edge max  gap min  lead      window     accepted  rejected  iterations
+=======  ========  =======  ========  =========  ========  ========  ==========
+5161ae6  224 ps    310 ps   237 ps    7.509 ns   1176      415       6382
+1        187 ps    339 ps   373 ps    7.444 ns   1318      461       7137
+2        172 ps    345 ps   363 ps    7.489 ns   1311      473       7049
+3        188 ps    326 ps   495 ps    7.790 ns   1435      517       7652
+=======  ========  =======  ========  =========  ========  ========  ==========
+
+Sharper edges made the whole modulator dearer, by 11% to 20% in Newton iterations, because
+every faster phase edge sets shorter steps in the switches and summing nodes that it drives.
+None of the three was kept. The slowest line stays the inverted early phase (p2eb) or p1b, which
+rise through a PMOS whose gate comes from a lightly driven NOR or c stage. Reaching 100 ps on
+every line needs a tapered chain with more stages, which the device budget does not allow, and
+the runs above show that it would raise the CPU time further. The ``clock_edges`` target stays
+open with the edges of 5161ae6 (224 ps at tt, 333 ps at ss_hot, from ``signoff sim
+signoff/gazrel.toml clkgen_timing -j 2 --out build/c/clk_base``).
+
+Bench length
+------------
+
+``clkgen_timing`` simulated five periods and measured the fourth clock cycle. The generator
+holds no state beyond one cycle, so the bench now measures the first cycle after reset is
+released and stops after three periods.
+Every figure of the 12 runs (four corners, three duties) moved by less than 0.07 ps against the
+five-cycle bench, the runs take 40% fewer time points, and the planted fault without the DAC-gate
+replica still misses ``clock_gap`` in all 12 runs (-167.75 ps to -47.98 ps). A largest step of
+200 ps in place of the 20 ps print step halved the time again but moved the slowest edge from
+224 ps to 244 ps at tt, because the 10% and 90% points were then interpolated across coarse
+steps, so the 20 ps cap stays.

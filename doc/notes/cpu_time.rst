@@ -1,7 +1,7 @@
 CPU time of the whole modulator
 ===============================
 
-A whole-modulator cycle costs 1.9 s to 2.3 s of CPU with 512 MOSFETs, against a budget of
+A whole-modulator cycle costs 1.9 s to 2.3 s of CPU with 514 MOSFETs, against a budget of
 1.3 s and 400 MOSFETs. Both budgets are still missed. The device budget note gives the count of
 each block. The figures below are user times of one ngspice process with one thread, while other
 simulations shared the machine, so times vary by about 20%. The Newton iteration count is the
@@ -255,3 +255,110 @@ The commits named here after 54cec1f and before 3002190 (among them dd607c1, 12d
 machine that held them shut down. Their changes landed together in commit 3002190, and they
 cannot be checked out; the figures keep their names so that the order of the attempts stays
 readable.
+
+Partial benches
+---------------
+
+Each run below is ``signoff sim signoff/gazrel.toml BENCH --corner CORNER -j 1 --out
+build/c/meas/NAME`` on 5161ae6, timed with ``/usr/bin/time`` (user seconds of the command and its
+ngspice), two at a time. comp_offset ran as ``--corner tt --samples 30 --at comp=4`` and
+``--at comp=7``, and the extracted int1_step as ``signoff sim signoff/int1.toml int1_step``
+after ``make build/layout/int1.mag`` (3 s). The other helpers' simulations loaded the machine
+throughout. The 8-cycle deck of 5161ae6 at tt, made as in the section on the timing of 8
+cycles and run between these runs, took 38.6 s and 48.3 s with the 1176 accepted points and 6382
+iterations that took 18.7 s before, so these figures are about 2.3 times what a quiet core gives.
+
+==========================  ====  ===  =======  ======  =======  =====
+bench                       runs  tt   ss_cold  ss_hot  ff_cold  CPU s
+==========================  ====  ===  =======  ======  =======  =====
+int1_loop                   4     145  145      210     178      678
+int2_loop                   4     114  137      117     147      515
+int1_step                   4     93   106      91      116      406
+clkgen_timing, 3 duties     12    40   37       32      40       149
+comp_offset, comp 4         30    735                            735
+comp_offset, comp 7         30    818                            818
+int1_step, int1.toml        4     166  192      166     161      685
+==========================  ====  ===  =======  ======  =======  =====
+
+The planted fault of ``clkgen_timing`` reruns its 12 runs, which were not timed and are counted
+as 149 s. With it, the partial benches of both configurations come to 4135 CPU s, or about 69
+CPU-minutes at this load, without the DRC, LVS and extraction of integrator 1, which were not
+timed. Scaled by 18.7 s over 38.6 s to 48.3 s, they would take 27 to 33 CPU-minutes on a quiet
+core, close to the 45 of the earlier estimate. comp_offset alone is more than a third of them.
+
+Split of a whole run
+--------------------
+
+On a quiet core, the whole-modulator benches cost 3320 cycles of mod_dc, mod_overload and startup
+at 2.15 s and 1043.5 cycles of mod_sine at 3.0 s, 171 CPU-minutes together. With about 30 for
+the partial benches, a whole run needs about 200 CPU-minutes, of which the whole modulator takes
+85%. The CI run on 2f512fd measured 192, with four of its whole-modulator runs stopped early by
+"timestep too small". Even with no partial bench at all, the whole-modulator runs exceed the 150
+CPU-minutes that CI allows, so ``cpu_budget`` can only be met by a cheaper modulator cycle or
+fewer whole-modulator cycles.
+
+Cuts in the partial benches
+---------------------------
+
+Each attempt below was checked against the figures of the runs above.
+
+=============================================  ===========================  ================
+change                                         cost                         kept
+=============================================  ===========================  ================
+clkgen_timing, first cycle after reset, three  2387 against 3977 points     yes
+periods in place of five                       at tt, 95 s against 149 s
+                                               for the 12 runs
+clkgen_timing, largest step 200 ps             877 points                   no, slowest edge
+                                                                            224 to 244 ps
+comp_offset, target as a source, altered       539 s against 735 s          no, 4 of 30
+without ``reset``                              (comp 4)                     trip points moved
+int2_loop, settled for 12 cycles, not 24       78 s against 114 s           no, cm_err 13.4 mV
+int2_loop, largest step 250 ps                 40541 against 50709          no, see below
+                                               iterations
+int2_loop, reference decoupling as at the      29404 iterations             no, see below
+top level
+int2_loop, both                                20868 iterations             no
+=============================================  ===========================  ================
+
+Sharper phase edges, the one change of the whole modulator tried here, raised the iterations of
+the 8-cycle deck by 11% to 20% (clock generator timing note, section "Sharper phase edges"). It
+was not kept, so mod_dc was not run again.
+
+The shorter ``clkgen_timing`` is described in the clock generator timing note (section "Bench
+length"). Its run on the files of this change is ``signoff sim signoff/gazrel.toml clkgen_timing
+-j 1 --out build/c/clk_final``, and every figure of it agrees with ``build/c/clk_base`` within
+0.07 ps.
+
+comp_offset resets the circuit before each of the 10 steps of its search, which sets the
+circuit up again from its netlist. With the target as a voltage source that each step alters,
+comp 4 took 27% less CPU, but the operating point of each step then starts from the state that
+the previous decision left in the set-reset latch. 4 of the 30 trip points moved by 0.4 mV to 1.2 mV, and the sigma
+from 8.29 mV to 8.23 mV (``build/c/proj2/build/comp4v`` against ``build/c/meas/comp4_tt``), so
+the search is no longer on one fixed starting state and the change was dropped.
+
+int2_loop gives its held points 24 cycles to settle. After 12 cycles the output common mode was
+still 13.4 mV from vcm at tt, beyond the bench's 10 mV check, and at 24 cycles it is 8.1 mV at
+ss_cold, so the bench keeps its length. Its steps are capped at the 50 ps print step, and its
+references have no decoupling, so the 1 nH bond wires ring with the sampling capacitors after
+every DAC edge. A 250 ps cap or the 20 pF decoupling of the top level each cut the iterations
+(together to 41%), but both moved the figures that the bench checks. At tt, a run at
+``reltol=1e-4`` gave 4.71 mV of output common-mode error and 1.968% settling error. The present
+bench gives 4.78 mV and 1.969%, the 250 ps cap 5.04 mV and 2.10%, the decoupling 7.10 mV and
+1.955%, and both together 5.04 mV and 2.10%. At ss_cold both together raised the common-mode
+error from 8.12 mV to 9.05 mV, within 1 mV of the check. The margins moved by less than 0.1
+degree in every case. Neither change was kept. The runs are ``build/c/proj2/build/i2n12_tt``,
+``i2tmax_tt`` and ``i2v1_CORNER`` (both changes), and the iteration counts come from the deck of
+``build/c/meas/int2_loop_tt`` run by hand with ``rusage`` in ``build/c/dbg`` (``i2``, ``i2dec``
+and, at ``reltol=1e-4``, ``i2ref``).
+
+Benches owned elsewhere
+-----------------------
+
+Three findings concern files of the other blocks and are listed here for their owners.
+
+- int1_loop is the dearest single run (145 s to 210 s here). It sets ``reltol=1e-4`` for the
+  whole run and settles for 24 cycles before its held analyses.
+- int1_step rests for 18 cycles before its first case, and its vcm line has 5 pF of decoupling
+  against the 20 pF of the top level.
+- mod_sine runs at ``xtrtol=3`` (3.0 s a cycle against 2.15 s), which costs about 15 CPU-minutes
+  of a whole run over ``xtrtol=7``.

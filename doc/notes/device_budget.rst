@@ -1,21 +1,24 @@
 Device budget of the whole modulator
 ====================================
 
-The whole modulator has 512 MOSFETs, against a budget of 400, counted in the subcircuits of the
+The whole modulator has 514 MOSFETs, against a budget of 400, counted in the subcircuits of the
 netlist that ``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0`` writes (commit
-54cec1f). The budget is not met.
+5161ae6). The budget is not met.
 
 ============  =======  ==============================================================
 block         MOSFETs  note
 ============  =======  ==============================================================
-int1          112      26 OTA1, 14 CMFB, 2 bootstraps of 9, 54 switches, inverter, dummy
-int2          110      26 OTA2, 14 CMFB, 2 bootstraps of 9, 52 switches and inverter
+int1          113      27 OTA1, 14 CMFB, 2 bootstraps of 9, 54 switches, inverter, dummy
+int2          111      27 OTA2, 14 CMFB, 2 bootstraps of 9, 52 switches and inverter
 comparator    7 x 21   input quad and tail 5, latch 4, precharge 2, buffers 4, SR 6
 dacdrv        84       static NAND and NOR gates and inverters, 12 an element
 clkgen        50
 bias          9
-total         512
+total         514
 ============  =======  ==============================================================
+
+Each OTA holds one start-up device since commit 3002190, which carries no current outside reset.
+Before that the count was 512 (commit 54cec1f).
 
 Attempts
 --------
@@ -44,6 +47,18 @@ driver. The write devices of the latch cannot be PMOS driven straight from the S
 the state stored on its drain. Integrator 2 alone would save 12 devices with the proposal below.
 Moving the comparator clock onto the phase 1 edge saved 2% of the Newton iterations of 8 cycles
 and was not kept (see the CPU time note).
+
+Clock generator and integrator 2
+--------------------------------
+
+The clock generator has two chains of 18 devices (NOR gate, lead inverter, buffer, the late
+drivers of pb and p, the early gate and its driver), the clock input inverter, the DAC-gate
+replica, the p2d inverter and the gate and driver of clk_cmp. A cut there removes a buffer stage
+from a chain, which changes the order of p and pb or the early lead that the gap and lead rows
+measure, and saves at most 4 devices (under 1% of the modulator and of its CPU time). None was
+tried. The bootstrapped sampling switches of integrator 2 are what lets it settle at ss_cold (see
+the note on integrator 2 at the four corners), so they stay. No device was removed in this round,
+and the cuts that remain are those of the proposal below.
 
 Proposal for the integrators
 ----------------------------

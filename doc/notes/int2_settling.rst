@@ -58,3 +58,7 @@ stand-in for the flash. The common-mode figures of that run were 9.4 mV for the 
 4.9 mV for the summing nodes. The settling error is still above its 1% target, because the
 phase-2 loop reaches only 111 MHz. It enters the loop first-order shaped, and its effect on the
 modulator is judged by ``mod_sine``.
+
+On 5161ae6, ``signoff sim signoff/gazrel.toml int2_loop --corner CORNER -j 1 --out
+build/c/meas/int2_loop_CORNER`` gave a settling error of 1.97% at tt, 6.89% at ss_cold, 9.36% at
+ss_hot and 0.64% at ff_cold, with every margin above 77 degrees.
