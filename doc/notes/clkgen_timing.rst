@@ -109,12 +109,11 @@ signoff/gazrel.toml clkgen_timing -j 2 --out build/c/clk_base``).
 Bench length
 ------------
 
-``clkgen_timing`` simulated five periods and measured the fourth clock cycle. The generator
-holds no state beyond one cycle, so the bench now measures the first cycle after reset is
-released and stops after three periods.
-Every figure of the 12 runs (four corners, three duties) moved by less than 0.07 ps against the
-five-cycle bench, the runs take 40% fewer time points, and the planted fault without the DAC-gate
-replica still misses ``clock_gap`` in all 12 runs (-167.75 ps to -47.98 ps). A largest step of
-200 ps in place of the 20 ps print step halved the time again but moved the slowest edge from
-224 ps to 244 ps at tt, because the 10% and 90% points were then interpolated across coarse
-steps, so the 20 ps cap stays.
+``clkgen_timing`` simulated five periods and measured the fourth clock cycle. The generator holds
+no state beyond one cycle, so the bench now measures the first cycle after reset is released and
+stops after three periods. Every figure of the 12 runs (four corners, three duties) moved by less
+than 0.07 ps against the five-cycle bench, the runs take 40% fewer time points, and the planted
+fault without the DAC-gate replica still misses ``clock_gap`` in all 12 runs (-167.75 ps to
+-47.98 ps, run ``build/c/proj3/build/fault``). A largest step of 200 ps in place of the 20 ps
+print step halved the time again but moved the slowest edge from 224 ps to 244 ps at tt, because
+the 10% and 90% points were then interpolated across coarse steps, so the 20 ps cap stays.

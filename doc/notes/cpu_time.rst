@@ -1,12 +1,13 @@
 CPU time of the whole modulator
 ===============================
 
-A whole-modulator cycle costs 1.9 s to 2.3 s of CPU with 514 MOSFETs, against a budget of
-1.3 s and 400 MOSFETs. Both budgets are still missed. The device budget note gives the count of
-each block. The figures below are user times of one ngspice process with one thread, while other
-simulations shared the machine, so times vary by about 20%. The Newton iteration count is the
-steadier guide, because nearly all the time goes into the PSP evaluations (40 s of 45 s in one
-run of the first deck below), at 4 us to 7 us per device and iteration.
+A whole-modulator cycle costs 1.9 s to 2.3 s of CPU with 512 MOSFETs, and the same within the
+spread with the 514 of the present netlist, against a budget of 1.3 s and 400 MOSFETs. Both
+budgets are still missed. The device budget note gives the count of each block. The figures below
+are user times of one ngspice process with one thread, while other simulations shared the
+machine, so times vary by about 20%. The Newton iteration count is the steadier guide, because
+nearly all the time goes into the PSP evaluations (40 s of 45 s in one run of the first deck
+below), at 4 us to 7 us per device and iteration.
 
 The sections up to "After the corner repairs" record the work on the 481-device netlist.
 
@@ -329,12 +330,12 @@ length"). Its run on the files of this change is ``signoff sim signoff/gazrel.to
 -j 1 --out build/c/clk_final``, and every figure of it agrees with ``build/c/clk_base`` within
 0.07 ps.
 
-comp_offset resets the circuit before each of the 10 steps of its search, which sets the
-circuit up again from its netlist. With the target as a voltage source that each step alters,
-comp 4 took 27% less CPU, but the operating point of each step then starts from the state that
-the previous decision left in the set-reset latch. 4 of the 30 trip points moved by 0.4 mV to 1.2 mV, and the sigma
-from 8.29 mV to 8.23 mV (``build/c/proj2/build/comp4v`` against ``build/c/meas/comp4_tt``), so
-the search is no longer on one fixed starting state and the change was dropped.
+comp_offset resets the circuit before each of the 10 steps of its search, which sets the circuit
+up again from its netlist. With the target as a voltage source that each step alters, comp 4 took
+27% less CPU, but the operating point of each step then starts from the state that the previous
+decision left in the set-reset latch. 4 of the 30 trip points moved by 0.4 mV to 1.2 mV, and the
+sigma from 8.29 mV to 8.23 mV (``build/c/proj2/build/comp4v`` against ``build/c/meas/comp4_tt``),
+Each decision of the search then depends on the one before, so the change was dropped.
 
 int2_loop gives its held points 24 cycles to settle. After 12 cycles the output common mode was
 still 13.4 mV from vcm at tt, beyond the bench's 10 mV check, and at 24 cycles it is 8.1 mV at
