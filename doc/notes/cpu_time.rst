@@ -282,10 +282,11 @@ int1_step, int1.toml        4     166  192      166     161      685
 ==========================  ====  ===  =======  ======  =======  =====
 
 The planted fault of ``clkgen_timing`` reruns its 12 runs, which were not timed and are counted
-as 149 s. With it, the partial benches of both configurations come to 4135 CPU s, or about 69
-CPU-minutes at this load, without the DRC, LVS and extraction of integrator 1, which were not
-timed. Scaled by 18.7 s over 38.6 s to 48.3 s, they would take 27 to 33 CPU-minutes on a quiet
-core, close to the 45 of the earlier estimate. comp_offset alone is more than a third of them.
+as 149 s. The DRC, LVS and extraction of integrator 1 with its planted layout fault took 78 CPU s
+(``signoff run signoff/int1.toml --only drawn,faults``). With these, the partial benches of both
+configurations come to 4213 CPU s, or about 70 CPU-minutes at this load. Scaled by 18.7 s over
+38.6 s to 48.3 s, they would take 27 to 34 CPU-minutes on a quiet core, close to the 45 of the
+earlier estimate. comp_offset alone is more than a third of them.
 
 Split of a whole run
 --------------------
