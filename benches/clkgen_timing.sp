@@ -84,7 +84,7 @@ let low = 0.1*vhigh
 let high = 0.9*vhigh
 
 * clk rises at t2 (p1 ends, p2 starts) and falls at t1 (p2 ends, p1 starts)
-* The first cycle after reset is measured. It matched the fourth within 0.07 ps at every corner.
+* The first cycle after reset is measured, because the generator holds no state beyond one cycle.
 let t2 = 1.5*tper - 1n
 let t1 = (1.5 + duty)*tper - 1n
 

@@ -57,8 +57,8 @@ replica, the p2d inverter and the gate and driver of clk_cmp. A cut there remove
 from a chain, which changes the order of p and pb or the early lead that the gap and lead rows
 measure, and saves at most 4 devices (under 1% of the modulator and of its CPU time). None was
 tried. The bootstrapped sampling switches of integrator 2 are what lets it settle at ss_cold (see
-the note on integrator 2 at the four corners), so they stay. No device was removed in this round,
-and the cuts that remain are those of the proposal below.
+the note on integrator 2 at the four corners), so they stay. No device was removed, and the cuts
+that remain are those of the proposal below.
 
 Proposal for the integrators
 ----------------------------
