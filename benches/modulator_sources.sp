@@ -36,3 +36,15 @@ rrst rst_s rst_n 50
 
 * device under test
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n dout0 dout1 dout2 vdd 0 gazrel
+
+* step control at the flash decisions
+* The PSP models have no voltage limiting, so a time step that spans the regeneration of the
+* latches can send Newton to kilovolts and then NaN. ngspice restarts every shorter step from
+* that NaN solution, and the run stops with "timestep too small". Each edge of the comparator
+* clock therefore posts two breakpoints 100 ps apart, after each of which ngspice cuts the step
+* to a tenth.
+astep_sense [%vd(xdut.clk_cmp 0)] [step_clk] step_sense
+.model step_sense adc_bridge in_low={vdd/4} in_high={vdd/4} rise_delay=10p fall_delay=10p
+astep_mark [step_clk] [%vd(step_mark 0)] step_mark
+.model step_mark dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=0 t_rise=100p t_fall=100p
+rstep_mark step_mark 0 1meg
