@@ -179,7 +179,9 @@ At tt the mean codes were 1.5000, 3.5078 and 5.5000 before. At -0.2 V the code i
 3.5 to one code below it, as it did before between the decks of the CPU time note (3.4922 and
 3.5078). The supply current at tt and vin = 0 is 0.9506 mA (0.9507 mA in the CI run on 2f512fd).
 
-mod_sine keeps ``xtrtol=3``, because it has not yet been run at 7 with the breakpoints.
+The startup deck shares the breakpoints. ``signoff sim signoff/gazrel.toml startup --corner
+ss_cold`` on ca4de10 gave 7 cycles, as in the CI run. mod_sine keeps ``xtrtol=3``, because it
+has not yet been run at 7 with the breakpoints.
 
 Working commits
 ---------------
