@@ -29,6 +29,9 @@ Every modulator deck (mod_dc, mod_overload, mod_sine, startup) runs with the con
   0.35 ns, which together make the 0.45 ns clock-to-output of the register, and the sel paths
   add 2.55 ns for the 3.0 ns of the logic. Before, 1 ps delays put extra time points a
   picosecond apart after every bridge event, and each restarted the step from 1 ps.
+- A pair of bridges on the comparator clock posts two breakpoints 100 ps apart after each of its
+  edges, so that no step spans a latch regeneration. They cost about 1% more accepted points
+  and save about 3% of the Newton iterations (see the note on the timestep-too-small stops).
 
 Timing of 8 cycles
 ------------------
