@@ -61,9 +61,9 @@ set devices {
     ro_n    p  4.0    0.13  1  1  y1n         rstb        vcm
     rc      n  0.5    0.13  1  1  cmg         rst         vbcm
     tc_p    n  4.0    0.13  1  1  topp        p1e         vcmi
-    ts_p    n  4.0    0.13  1  1  topp        p2e         sump
+    ts_p    n  4.0    0.13  2  1  topp        p2e         sump
     tc_n    n  4.0    0.13  1  1  topn        p1e         vcmi
-    ts_n    n  4.0    0.13  1  1  topn        p2e         sumn
+    ts_n    n  4.0    0.13  2  1  topn        p2e         sumn
 }
 
 # bootstrapped gate of each side's input switches
@@ -87,7 +87,7 @@ foreach side {p n} other {n p} {
         lappend devices \
             in${side}${k} n 2.0 0.13 1 1 bot${side}${k} gin${side} vin${side} \
             rp${side}${k} p 4.0 0.13 1 1 bot${side}${k} sel${side}b${k} vrefp \
-            rn${side}${k} n 2.0 0.13 1 1 bot${side}${k} sel${other}${k} vrefn
+            rn${side}${k} n 4.0 0.13 1 1 bot${side}${k} sel${other}${k} vrefn
     }
 }
 
@@ -95,7 +95,7 @@ foreach side {p n} other {n p} {
 set cunit 7.02
 set csense 4.42
 set cswitch 3.11
-set cboot 12.86
+set cboot 16.28
 
 # ---------------------------------------------------------------- floorplan
 # Rows from the bottom up: title, body net and units in order. A unit is DEVICE.INDEX;
@@ -294,6 +294,26 @@ proc topstack {x y y2} {
     square via6 $x $y2 1.9
 }
 
+# draw the top plate of a capacitor at cx cy out to the right and down to metal3 at yt,
+# and return the x of the drop
+# The tab stays within the contact of a small plate, because a notch between the two is
+# narrower than TopMetal1 may be.
+proc toptab {cx cy side yt} {
+    set plate [expr {$side / 2.0 + 0.6}]
+    set topm [expr {$side / 2.0 - 0.2}]
+    set xl [expr {$cx + $plate + 0.21 + 0.31}]
+    set reach [expr {max(0.0, $topm - 0.82)}]
+    set ytab [expr {max($cy - $reach, min($cy + $reach, $yt))}]
+    if {abs($ytab - $yt) > 0.001} {
+        set xl [expr {$xl + 0.3}]
+        rect metal6 [expr {$xl - 0.82}] [expr {min($ytab, $yt) - 0.82}] [expr {$xl + 0.82}] [expr {max($ytab, $yt) + 0.82}]
+    }
+    rect metal6 [expr {$cx + $topm - 0.8}] [expr {$ytab - 0.82}] [expr {$xl + 0.82}] [expr {$ytab + 0.82}]
+    square via5 $xl $yt 0.62
+    stack 3 5 $xl $yt
+    return $xl
+}
+
 # ---------------------------------------------------------------- netlist bookkeeping
 array set devinfo {}
 foreach {name type fw l nf units d g s} $devices {
@@ -312,9 +332,11 @@ set arrayx 0.0
 set arrayy 0.0
 set quiet {sump sumn}
 
-# The bootstrap nets stay beside their rows with no trunk, so that the boost capacitor
-# sees little wiring.
-set local {ginp ginn xbs_p_ctl xbs_n_ctl xbs_p_off xbs_n_off xbs_p_top xbs_p_bot xbs_n_top xbs_n_bot}
+# The bootstrap nets and the CMFB switched-capacitor nets stay beside their rows with no
+# trunk, so that the boost capacitors and the switched capacitors see little wiring.
+set bootnets {ginp ginn xbs_p_ctl xbs_n_ctl xbs_p_off xbs_n_off xbs_p_top xbs_p_bot xbs_n_top xbs_n_bot}
+set ccnets {xcmfb_cc_pt xcmfb_cc_pb xcmfb_cc_nt xcmfb_cc_nb}
+set local [concat $bootnets $ccnets]
 array set capnet {}
 
 # assign nets to the array, dummies on vss
@@ -337,12 +359,11 @@ for {set r 0} {$r < $caprows} {incr r} {
     }
 }
 
-# CMFB capacitors in a row of their own above the array
+# CMFB sense capacitors in a row of their own above the array
+# The switched capacitors stand beside their switches instead (see the local nets below).
 set rowcmfb $caprows
 set rowboot $caprows
 set capnet($rowcmfb,1) [list y1p cmd $csense]
-set capnet($rowcmfb,3) [list xcmfb_cc_pt xcmfb_cc_pb $cswitch]
-set capnet($rowcmfb,5) [list xcmfb_cc_nt xcmfb_cc_nb $cswitch]
 set capnet($rowcmfb,7) [list y1n cmd $csense]
 
 # order the lines of each row: top-plate nets in the middle, vss beside them
@@ -365,8 +386,8 @@ for {set r 0} {$r <= $rowboot} {incr r} {
     set rowlines($r) $order
 }
 
-# the CMFB row mixes two plate sizes, so its lines are set by hand to fall under each plate
-set rowlines($rowcmfb) {cmd vss y1p xcmfb_cc_pb xcmfb_cc_pt xcmfb_cc_nt xcmfb_cc_nb y1n vss}
+# the CMFB row is set by hand, with vss between the output lines and cmd
+set rowlines($rowcmfb) {y1p vss cmd vss y1n}
 
 set linepitch 0.7
 array set caplines {}
@@ -426,19 +447,8 @@ for {set r 0} {$r <= $rowboot} {incr r} {
         }
 
         # other top plates out to the right, down to their line
-        # The tab stays within the contact of a small plate, because a notch between the
-        # two is narrower than TopMetal1 may be.
         set yt [linefor $r $top]
-        set xl [expr {$cx + $plate + 0.21 + 0.31}]
-        set reach [expr {max(0.0, $topm - 0.82)}]
-        set ytab [expr {max($cy - $reach, min($cy + $reach, $yt))}]
-        if {abs($ytab - $yt) > 0.001} {
-            set xl [expr {$xl + 0.3}]
-            square metal6 $xl $yt 1.64
-        }
-        rect metal6 [expr {$cx + $topm - 0.8}] [expr {$ytab - 0.82}] [expr {$xl + 0.82}] [expr {$ytab + 0.82}]
-        square via5 $xl $yt 0.62
-        stack 3 5 $xl $yt
+        set xl [toptab $cx $cy $side $yt]
         set key "$r $yt"
         if {![info exists linestart($key)]} { set linestart($key) [expr {$xl - 0.3}] }
         set capxmax [expr {max($capxmax, $xl + 1.0)}]
@@ -726,7 +736,11 @@ foreach net $local {
 
 set bootplate [expr {$cboot + 1.2}]
 set bootx [expr {$joinx0 + [llength $local] * $tpitch + 3.0 + $bootplate / 2.0}]
-set booty [expr {([tcl::mathfunc::min {*}$joiny] + [tcl::mathfunc::max {*}$joiny]) / 2.0}]
+set bootys {}
+foreach net $bootnets {
+    foreach track $localtracks($net) { lappend bootys [lindex $track 0] }
+}
+set booty [expr {([tcl::mathfunc::min {*}$bootys] + [tcl::mathfunc::max {*}$bootys]) / 2.0}]
 foreach side {p n} offset {2.0 1.0} {
     set info [capcell $cboot]
     load int1
@@ -750,6 +764,38 @@ foreach side {p n} offset {2.0 1.0} {
     via 3 $joinx(xbs_${side}_top) $yt
     lappend joinys(xbs_${side}_top) $yt
     set bootx [expr {$bootx + $bootplate + 5.0}]
+}
+
+# CMFB switched capacitors right of the joiners, one above the other, level with their
+# switches
+set ccys {}
+foreach net $ccnets {
+    foreach track $localtracks($net) { lappend ccys [lindex $track 0] }
+}
+set ccx [expr {$joinx0 + [llength $local] * $tpitch + 3.0 + ($cswitch + 1.2) / 2.0}]
+set ccy [expr {([tcl::mathfunc::min {*}$ccys] + [tcl::mathfunc::max {*}$ccys]) / 2.0}]
+foreach side {p n} dy {-4.0 4.0} {
+    set info [capcell $cswitch]
+    load int1
+    set cy [expr {$ccy + $dy}]
+    box values ${ccx}um ${cy}um ${ccx}um ${cy}um
+    getcell [dict get $info name] child 0 0 parent ${ccx}um ${cy}um
+
+    # bottom plate down to its line
+    set bot xcmfb_cc_${side}b
+    set yb [expr {$cy - 0.7}]
+    stack 3 5 [expr {$ccx - 1.0}] $yb
+    hwire metal3 $joinx($bot) [expr {$ccx - 0.8}] $yb 0.3
+    via 3 $joinx($bot) $yb
+    lappend joinys($bot) $yb
+
+    # top plate out to the right, down to its line
+    set top xcmfb_cc_${side}t
+    set yt [expr {$cy + 0.7}]
+    set xl [toptab $ccx $cy $cswitch $yt]
+    hwire metal3 $joinx($top) [expr {$xl + 0.2}] $yt 0.3
+    via 3 $joinx($top) $yt
+    lappend joinys($top) $yt
 }
 
 # draw the joiners
@@ -787,6 +833,13 @@ foreach net $quiet {
         lassign $track ty x1 x2
         hwire metal5 [expr {min($x1, $sx) - 0.2}] [expr {max($x2, $sx) + 0.2}] $ty 0.3
         topstack $sx $ty [expr {$ty + 3.0}]
+
+        # fill between the drop and a pin close beside it, which would leave a notch
+        foreach xe [list $x1 $x2] {
+            if {abs($xe - $sx) < 1.0} {
+                rect metal5 [expr {min($xe, $sx) - 0.31}] [expr {$ty - 0.31}] [expr {max($xe, $sx) + 0.31}] [expr {$ty + 0.31}]
+            }
+        }
         lappend ys [expr {$ty + 2.0}]
     }
     vwire metal7 $sx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 2.0

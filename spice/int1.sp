@@ -59,31 +59,31 @@ xcsp6 topp botp6 cap_cmim w=7.02u l=7.02u ; 75 fF unit
 
 * top-plate switches, P side
 xtc_p topp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ; opens first, 7 units to vcmi near 0.3 V
-xts_p topp p2e sump vss sg13_lv_nmos w=4u l=0.13u ; 7 units, about 250 ohm at 0.3 V
+xts_p topp p2e sump vss sg13_lv_nmos w=8u l=0.13u ng=2 ; about 250 ohm at 0.3 V at ss_cold, in series with the drawn top-plate load
 
 * bottom-plate switches, P side
-xbs_p vinp ginp p1 p1b vdd vss bootstrap
+xbs_p vinp ginp p1 p1b vdd vss bootstrap cboot=400f ; drawn gate and plate wiring add about 40 fF to the 40 fF of gates
 xinp0 botp0 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpp0 botp0 selpb0 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnp0 botp0 seln0 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnp0 botp0 seln0 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinp1 botp1 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpp1 botp1 selpb1 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnp1 botp1 seln1 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnp1 botp1 seln1 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinp2 botp2 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpp2 botp2 selpb2 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnp2 botp2 seln2 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnp2 botp2 seln2 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinp3 botp3 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpp3 botp3 selpb3 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnp3 botp3 seln3 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnp3 botp3 seln3 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinp4 botp4 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpp4 botp4 selpb4 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnp4 botp4 seln4 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnp4 botp4 seln4 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinp5 botp5 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpp5 botp5 selpb5 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnp5 botp5 seln5 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnp5 botp5 seln5 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinp6 botp6 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpp6 botp6 selpb6 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnp6 botp6 seln6 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnp6 botp6 seln6 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 
 * integrating capacitors, N side
 xcin0 sumn y1n cap_cmim w=7.02u l=7.02u ; 75 fF unit, top plate on the summing node
@@ -112,30 +112,30 @@ xcsn6 topn botn6 cap_cmim w=7.02u l=7.02u ; 75 fF unit
 
 * top-plate switches, N side
 xtc_n topn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ; opens first, 7 units to vcmi near 0.3 V
-xts_n topn p2e sumn vss sg13_lv_nmos w=4u l=0.13u ; 7 units, about 250 ohm at 0.3 V
+xts_n topn p2e sumn vss sg13_lv_nmos w=8u l=0.13u ng=2 ; about 250 ohm at 0.3 V at ss_cold, in series with the drawn top-plate load
 
 * bottom-plate switches, N side
-xbs_n vinn ginn p1 p1b vdd vss bootstrap
+xbs_n vinn ginn p1 p1b vdd vss bootstrap cboot=400f ; drawn gate and plate wiring add about 40 fF to the 40 fF of gates
 xinn0 botn0 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn0 botn0 selnb0 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnn0 botn0 selp0 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnn0 botn0 selp0 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinn1 botn1 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn1 botn1 selnb1 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnn1 botn1 selp1 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnn1 botn1 selp1 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinn2 botn2 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn2 botn2 selnb2 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnn2 botn2 selp2 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnn2 botn2 selp2 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinn3 botn3 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn3 botn3 selnb3 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnn3 botn3 selp3 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnn3 botn3 selp3 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinn4 botn4 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn4 botn4 selnb4 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnn4 botn4 selp4 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnn4 botn4 selp4 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinn5 botn5 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn5 botn5 selnb5 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnn5 botn5 selp5 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnn5 botn5 selp5 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 xinn6 botn6 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn6 botn6 selnb6 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
-xrnn6 botn6 selp6 vrefn vss sg13_lv_nmos w=2u l=0.13u ; vrefn at 0.425 V, bottom plate settles in 1 ns at ss_hot
+xrnn6 botn6 selp6 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
 
 .ends int1
