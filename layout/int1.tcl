@@ -61,9 +61,9 @@ set devices {
     ro_n    p  4.0    0.13  1  1  y1n         rstb        vcm
     rc      n  0.5    0.13  1  1  cmg         rst         vbcm
     tc_p    n  4.0    0.13  1  1  topp        p1e         vcmi
-    ts_p    n  4.0    0.13  2  1  topp        p2e         sump
+    ts_p    n  5.0    0.13  1  1  topp        p2e         sump
     tc_n    n  4.0    0.13  1  1  topn        p1e         vcmi
-    ts_n    n  4.0    0.13  2  1  topn        p2e         sumn
+    ts_n    n  5.0    0.13  1  1  topn        p2e         sumn
 }
 
 # bootstrapped gate of each side's input switches

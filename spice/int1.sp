@@ -59,7 +59,7 @@ xcsp6 topp botp6 cap_cmim w=7.02u l=7.02u ; 75 fF unit
 
 * top-plate switches, P side
 xtc_p topp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ; opens first, 7 units to vcmi near 0.3 V
-xts_p topp p2e sump vss sg13_lv_nmos w=8u l=0.13u ng=2 ; about 250 ohm at 0.3 V at ss_cold, in series with the drawn top-plate load
+xts_p topp p2e sump vss sg13_lv_nmos w=5u l=0.13u ; in series with the drawn top-plate load, no wider because of the gain it adds at ff_cold
 
 * bottom-plate switches, P side
 xbs_p vinp ginp p1 p1b vdd vss bootstrap cboot=400f ; drawn gate and plate wiring add about 40 fF to the 40 fF of gates
@@ -112,7 +112,7 @@ xcsn6 topn botn6 cap_cmim w=7.02u l=7.02u ; 75 fF unit
 
 * top-plate switches, N side
 xtc_n topn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ; opens first, 7 units to vcmi near 0.3 V
-xts_n topn p2e sumn vss sg13_lv_nmos w=8u l=0.13u ng=2 ; about 250 ohm at 0.3 V at ss_cold, in series with the drawn top-plate load
+xts_n topn p2e sumn vss sg13_lv_nmos w=5u l=0.13u ; in series with the drawn top-plate load, no wider because of the gain it adds at ff_cold
 
 * bottom-plate switches, N side
 xbs_n vinn ginn p1 p1b vdd vss bootstrap cboot=400f ; drawn gate and plate wiring add about 40 fF to the 40 fF of gates
