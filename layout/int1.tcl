@@ -32,8 +32,8 @@ set devices {
     nc_n    n  4.0    0.2   2  3  oan         xota_gncn   xota_foldn
     bb_p    n  5.0    0.5   2  1  xota_gncp   xota_foldp  vss
     bb_n    n  5.0    0.5   2  1  xota_gncn   xota_foldn  vss
-    bl_p    p  3.0    1.0   1  1  xota_gncp   ib          vdd
-    bl_n    p  3.0    1.0   1  1  xota_gncn   ib          vdd
+    bl_p    p  2.0    1.0   1  1  xota_gncp   ib          vdd
+    bl_n    p  2.0    1.0   1  1  xota_gncn   ib          vdd
     pc_p    p  10.67  0.5   3  3  oap         xota_vbpc   xota_src_p
     pc_n    p  10.67  0.5   3  3  oan         xota_vbpc   xota_src_n
     ps_p    p  4.0    1.0   6  3  xota_src_p  ib          vdd

@@ -42,15 +42,15 @@ xsk_n foldn cmfb vss vss sg13_lv_nmos w=25.9u l=0.5u ng=7 ; 72 uA share, set by 
 
 * boosted NMOS cascodes
 * Each booster is one NMOS in weak inversion, so the fold node sits at its gate-source voltage
-* (about 0.23 V) and the output keeps its swing down to 0.4 V. The boosters run at 3.75 uA on
+* (about 0.23 V) and the output keeps its swing down to 0.4 V. The boosters run at 2.5 uA on
 * purpose. At 10 uA their loop crosses near OTA1's own crossing in phase 1 and the hold margin
-* falls to 43 degrees at tt (54 degrees at ss_cold with 5 uA).
+* falls to 43 degrees at tt (54 degrees at ss_cold with 5 uA, 52.7 with 3.75 uA).
 xnc_p outp gncp foldp vss sg13_lv_nmos w=24u l=0.2u ng=6 ; short, small gate load for the booster
 xnc_n outn gncn foldn vss sg13_lv_nmos w=24u l=0.2u ng=6 ; short, small gate load for the booster
 xbb_p gncp foldp vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ; booster, gain about 30
 xbb_n gncn foldn vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ; booster, gain about 30
-xbl_p gncp ib vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ; 3.75 uA booster load
-xbl_n gncn ib vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ; 3.75 uA booster load
+xbl_p gncp ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 2.5 uA booster load
+xbl_n gncn ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 2.5 uA booster load
 
 * PMOS loads
 xpc_p outp vbpc src_p vdd sg13_lv_pmos w=96u l=0.5u ng=9 ; low overdrive for 0.8 V out
