@@ -339,6 +339,33 @@ ss_cold). The best figure is 53.9 degrees (commit 12d2edf, with the wire loads),
 ``ota1_hold_pm`` stays pending after the attempts above. Note that the CM error at ss_cold is
 only 0.03 mV inside the check.
 
+Hold-phase margin after the drawing
+-----------------------------------
+
+The layout work of ``int1_layout.rst`` widened the top-plate and vrefn switches and enlarged the
+boost capacitors. On the schematic, ``signoff sim signoff/gazrel.toml int1_loop --corner ss_cold``
+gave a hold-phase margin of 52.8 degrees on commit 4310fa5, and on commit c4d9186 it held the
+output common mode 10.16 mV from vcm in phase 1, so the bench voided every margin at ss_cold
+(52.7 degrees before the voiding). Three attempts followed, each on a copy of the ss_cold deck
+of ``int1_loop`` with only the booster loads edited:
+
+=====================================  =========  =======  ======  ==============
+booster loads (commit of the deck)     hold_pm    pm       CM err  phase 2 ugf
+=====================================  =========  =======  ======  ==============
+3 um, 3.75 uA (4310fa5, the bench)     52.8       94.7     9.9     455 MHz
+2.4 um, 3 uA (4310fa5)                 55.0       94.1     8.8     434 MHz
+2 um, 2.5 uA (4310fa5)                 56.9       93.8     8.1     417 MHz
+2 um, 2.5 uA (c4d9186)                 56.9       95.8     8.4
+=====================================  =========  =======  ======  ==============
+
+Slower boosters move their own loop further below the 950 MHz hold crossing. The 2 um loads
+also raised the held common mode, and on the extracted netlist of c4d9186 they lowered
+``int1_residual`` from 0.449% to 0.359% at ss_cold and from 0.429% to 0.206% at ss_hot (copies
+of those decks). Commit 5d14b9f draws them. ``signoff sim signoff/gazrel.toml BENCH --corner
+CORNER`` on its schematic gives:
+
+LOOPTABLE2
+
 Working commits
 ---------------
 

@@ -13,7 +13,7 @@ Floorplan
 ---------
 
 The capacitor array is on the left: 6 rows of 7 units of 75 fF (7.02 um plates) inside a ring of
-dummies tied to vss, with the four CMFB capacitors in a row above it. The integrating units take
+dummies tied to vss, with the two CMFB sense capacitors in a row above it. The integrating units take
 whole rows, sump the outer two and sumn the two inside them, so each side's 14 units share the
 array's centroid. The 7 sampling units of each side alternate in the two middle rows and lie
 0.07 of a row either side of the centre.
@@ -44,16 +44,45 @@ The tracks of the rows under the array run right to the trunks. The summing-node
 last in their channel, with a free slot on each side, and drop to the straps.
 
 The bootstrap nets (the two gates and each side's top, bottom, control and discharge nodes)
-have no trunk, because every track across the trunk column is about 85 um long. They are joined by
-fourth-metal lines beside their rows, and the two boost capacitors (12.86 um plates) stand right
-of those lines. The N side's gate is joined left of the rows, because its switches are the left
-half of the input-switch row.
+and the four nets of the CMFB switched capacitors have no trunk, because every track across the
+trunk column is about 85 um long. They are joined by fourth-metal lines beside their rows. The
+two boost capacitors (16.28 um plates) stand right of those lines, and the two switched
+capacitors (3.11 um plates) stand below them, level with their switches. The N side's gate is
+joined left of the rows, because its switches are the left half of the input-switch row.
 
 The wires are drawn by the script's own straight-line procedures from the placement. There is
 no router.
 
 State
 -----
+
+The layout of commit 5d14b9f meets ``int1_residual`` at the four corners. ``signoff run
+signoff/int1.toml -j 3`` on its sources ended in SIGNOFF PASS: no DRC violation, an LVS match,
+88576 um2, the planted unit-gap fault caught by DRC, and these residuals on the extracted
+netlist:
+
+=========  =========  =======  =======  ======  ======
+corner     residual   up       down     bottom  top
+           (%)        (%)      (%)      (%)     (%)
+=========  =========  =======  =======  ======  ======
+tt         0.227      +0.227   -0.078   -0.185  +0.152
+ss_cold    0.361      -0.145   -0.361   -0.261  +0.004
+ss_hot     0.210      +0.161   -0.017   -0.210  -0.110
+ff_cold    0.312      +0.312   -0.166   -0.224  +0.269
+=========  =========  =======  =======  ======  ======
+
+On the schematic of the same commit, ``signoff sim signoff/gazrel.toml BENCH --corner CORNER``
+gives:
+
+=========  ==========  =====  =======  =====  ========
+corner     residual    pm     hold_pm  cm_pm  cm_hold
+           (%)
+=========  ==========  =====  =======  =====  ========
+SCHTABLE
+=========  ==========  =====  =======  =====  ========
+
+Earlier figures
+---------------
 
 These figures come from commit 21de834. DRC, LVS and the extracted capacitance come from
 ``signoff run signoff/int1.toml --only drc,lvs,pex`` and the extracted netlist
@@ -104,8 +133,38 @@ all four corners.
 Where the slow corners lose
 ---------------------------
 
-Copies of the ss_cold deck of the fourth attempt below (1.23%) were run by hand with groups of
-the extracted capacitors taken out:
+The residuals of the four cases split into an offset per cycle and a gain error. From
+``(up - down) / 2`` and ``(up + down) / 2`` in mV of the 100 mV step, the extraction of commit
+3002190 at ss_cold gives, for the up and down cases, a gain error of -0.85% and an offset of +0.39 mV a cycle, against
+-0.14% and 0.03 mV on the schematic. Copies of that ss_cold deck were run with one group of
+extracted capacitors kept, and every other capacitor taken out apart from each unit's own
+plate-to-plate part (0.12% with none kept):
+
+==================================  =========  ============  ==============
+group kept                          residual   gain error    offset (mV)
+==================================  =========  ============  ==============
+bootstrap nets                      0.485%     +0.01%        +0.36
+CMFB nets                           0.626%     -0.51%        0.00
+  of these the switched capacitors  0.464%     -0.36%        0.00
+  of these cmd and cmg              0.146%     -0.01%        0.00
+sampling top plates, summing nodes  0.345%     -0.19%        0.00
+bottom plates                       0.486%     -0.34%        -0.14
+OTA1 inner nets                     0.126%     +0.01%        0.00
+outputs (y1p, y1n, oap, oan)        0.044%     +0.02%        0.00
+==================================  =========  ============  ==============
+
+The groups do not add up, because they all slow the same settling in phase 2. With the whole
+extraction, the summing nodes still differ by 0.5 mV at the end of phase 2 after a 100 mV step,
+against 0.03 mV on the schematic, and the output common mode sits near 0.48 V in phase 1 instead of 0.59 V.
+The same deck with the two boost capacitors edited to 16.5 um plates lost its offset (0.95%,
+gain error -0.86%), and a larger CMFB switched capacitor (4.42 um plates) made the gain error
+worse (1.44%). The offset therefore comes from the boost level. The CMFB switched capacitors
+cost through their wiring, about 55 fF on each top plate against the 15 fF capacitor.
+
+An earlier study took groups out of the whole extraction instead.
+
+Copies of the ss_cold deck of the fourth attempt below (1.23%) were run by hand with these
+groups taken out:
 
 =================================  =========  ============================================
 capacitors taken out               residual   note
@@ -150,10 +209,38 @@ Every attempt was run with ``signoff sim signoff/int1.toml int1_step --corner CO
 5. The clock trunks of opposite phases moved apart and the channel tracks put in trunk order
    (adf8f29): 4.41% at ss_cold and 4.45% at ss_hot, with a drift in the rest cycles.
 6. Attempt 3 with a free track slot on each side of the summing-node tracks and 1.64 um
-   TopMetal1 joins (21de834): the table above.
+   TopMetal1 joins (21de834): the table under Earlier figures.
 
-The next step is on the schematic side: a larger boost capacitor or a smaller gate load, or a
-bootstrap per half of the input switches, and shorter bottom-plate lines.
+Attempts 7 to 10 below were run at ss_cold first, each on the extraction of the working tree
+before commit 4310fa5 (attempts 7 to 9) or on it (attempt 10), with ``signoff sim signoff/int1.toml int1_step --corner CORNER``.
+
+7. Boost capacitors from 250 fF to 400 fF (``cboot``, in ``spice/int1.sp`` only, so integrator 2
+   keeps its own), and the lines of the CMFB row reordered with vss between the switched
+   capacitors' nets: 0.905% at ss_cold, 0.779% at ss_hot and 0.223% at tt. The offset of about
+   0.4 mV a cycle (below) is gone.
+8. The two CMFB switched capacitors moved out of the array row to stand beside their switches,
+   with their four nets joined locally like the bootstrap nets: 0.695% at ss_cold. Each
+   switched capacitor's top plate fell from about 55 fF of wiring to 25 fF.
+9. Attempt 8 with a free trunk slot after each bottom-plate trunk and the trunks next to the
+   array put in the order topp, vss, topn, vcmi, y1p, vcm, y1n: 0.860% at ss_cold, worse than
+   attempt 8 although the bottom plates lost their largest couplings. It was taken back.
+10. Attempt 8 with the top-plate switches (``xts_p``, ``xts_n``) from 4 um to 8 um (two fingers)
+    and the vrefn switches from 2 um to 4 um (commit 4310fa5): 0.193% at tt, 0.374% at ss_cold,
+    0.335% at ss_hot and 0.290% at ff_cold on the extracted netlist. Copies of the ss_cold deck
+    of attempt 8 with only the extracted widths edited had given 0.508% for the top-plate
+    switches alone, 0.511% with 12 um, and 0.377% with both changes; 8 um PMOS vrefp switches
+    and 8 um top-plate reset switches gave nothing more. On the schematic, though, the 8 um
+    switches gave a gain of 0.7% at ff_cold (``int1_residual`` 0.765%), and ``int1_loop`` at
+    ff_cold found the summing nodes 11.7 mV from vcmi and voided its margins.
+11. Top-plate switches of 5 um in one finger (commit c4d9186): 0.254% at tt, 0.449% at ss_cold,
+    0.429% at ss_hot and 0.295% at ff_cold on the extracted netlist, and 0.431% at ff_cold on the
+    schematic. On the schematic, ``int1_loop`` at ss_cold held the output common mode 10.16 mV
+    from vcm in phase 1 and voided its margins. Copies
+    of the decks with the widths edited had given 0.406% (extracted, ss_cold) and 0.356%
+    (extracted, ss_hot) for 6 um, against 0.502% on the schematic at ff_cold, and 0.462%,
+    0.490% and 0.253% for 4 um.
+12. OTA1's booster loads from 3 um to 2 um, so the boosters run at 2.5 uA instead of 3.75 uA
+    (commit 5d14b9f, for the hold-phase margin in ``int1_corners.rst``): the tables under State.
 
 Failures met on the way
 -----------------------
