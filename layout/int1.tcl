@@ -463,7 +463,7 @@ set allnets [concat [array names caplines] $ports]
 foreach {name type fw l nf units d g s} $devices { lappend allnets $d $g $s }
 foreach {title body units} [concat $nearrows $rows] { lappend allnets $body }
 set allnets [lsort -unique $allnets]
-set first {vss vcmi topp topn y1p y1n vcm cmd vdd vbcm ib}
+set first {vss vcmi topp topn y1p y1n vcm cmd cmg vdd vbcm ib}
 set last {p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb}
 set trunkorder $first
 foreach net $allnets {
@@ -558,14 +558,54 @@ proc place_unit {unit body x y} {
 # order the tracks of a channel: bootstrap nets first, the summing nodes last, behind a
 # track of the body net
 # An empty slot ("-") is left between the two summing nodes.
+# In a channel that holds a CMFB net, the phase lines and the bootstrap nets (which swing
+# with them) take the first tracks, then the static nets, then the switched-capacitor nets,
+# and the CMFB line (cmd, cmg) runs between the two sides of a differential pair that shares
+# its channel (OTA1's folding nodes or outputs), right before the body net, so that both
+# sides couple into it alike. In alphabetical order cmg lay beside p1 (4.6 fF), which put
+# 5.6 fC on the line at every p1 edge and held the output common mode 88 mV low in phase 1
+# at tt; with only the line moved, a switched capacitor's bottom plate came beside p1
+# (1.9 fF) and its charge, shared into cmd every cycle, held the common mode about 30 mV high.
+set cmline {cmd cmg}
+set cmpairs {{xota_foldn xota_foldp} {y1n y1p}}
+set phases {p1 p1b p1e p1eb p2 p2b p2e p2eb}
+set statics {rst rstb vbcm vcm vcmi ib}
 proc track_order {nets body} {
-    global quiet local
+    global quiet local bootnets ccnets cmline cmpairs phases statics
+    set cmfb 0
+    foreach net [concat $cmline $ccnets] {
+        if {[lsearch $nets $net] >= 0} {set cmfb 1}
+    }
     set order {}
-    foreach net $local {
-        if {[lsearch $nets $net] >= 0 && $net ne $body} {lappend order $net}
+    set groups [expr {$cmfb ? [list $phases $bootnets $statics $ccnets] : [list $local]}]
+    foreach group $groups {
+        foreach net $group {
+            if {[lsearch $nets $net] >= 0 && $net ne $body} {lappend order $net}
+        }
+    }
+    set cm {}
+    set pair {}
+    if {$cmfb} {
+        foreach net $cmline {
+            if {[lsearch $nets $net] >= 0} {lappend cm $net}
+        }
+        foreach candidate $cmpairs {
+            if {[lsearch $nets [lindex $candidate 0]] >= 0 && [lsearch $nets [lindex $candidate 1]] >= 0} {
+                set pair $candidate
+                break
+            }
+        }
     }
     foreach net [lsort $nets] {
-        if {[lsearch $quiet $net] < 0 && [lsearch $local $net] < 0 && $net ne $body} {lappend order $net}
+        if {[lsearch $quiet $net] < 0 && [lsearch $order $net] < 0 && $net ne $body
+                && [lsearch $cm $net] < 0 && [lsearch $pair $net] < 0} {
+            lappend order $net
+        }
+    }
+    if {[llength $pair] > 0} {
+        set order [concat $order [lindex $pair 0] $cm [lindex $pair 1]]
+    } else {
+        set order [concat $order $cm]
     }
     lappend order $body
     set sums {}

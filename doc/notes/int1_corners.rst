@@ -364,7 +364,20 @@ also raised the held common mode, and on the extracted netlist of c4d9186 they l
 of those decks). Commit 5d14b9f draws them. ``signoff sim signoff/gazrel.toml BENCH --corner
 CORNER`` on its schematic gives:
 
-LOOPTABLE2
+=========  ======  =======  =====  ========  ======  =======  ==========
+corner     pm      hold_pm  cm_pm  cm_hold   CM err  sum err  residual
+           (deg)   (deg)    (deg)  (deg)     (mV)    (mV)     (%)
+=========  ======  =======  =====  ========  ======  =======  ==========
+tt         87.6    72.9     89.0   103.5     6.70    6.94     0.143
+ss_cold    95.8    56.9     87.5   97.7      8.35    6.75     0.166
+ss_hot     95.3    62.6     90.4   107.4     5.00    8.07     0.153
+ff_cold    82.2    77.1     89.0   97.8      9.73    6.28     0.433
+=========  ======  =======  =====  ========  ======  =======  ==========
+
+The first six columns come from ``int1_loop`` and the residual from ``int1_step``, each run with
+``signoff sim`` on a copy of ``signoff/gazrel.toml`` without the layout key of integrator 1, so
+on the schematic. The hold-phase margin meets its 55 degrees at every corner. The held common
+mode at ff_cold is 0.27 mV inside the bench's 10 mV check.
 
 Working commits
 ---------------
