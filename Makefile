@@ -71,6 +71,11 @@ build/layout/int1.mag: layout/int1.tcl
 	@grep "^row\|^int1:" build/int1_layout.log
 	@test -f $@ || { echo "error: layout/int1.tcl wrote no build/layout/int1.mag" >&2; exit 1; }
 
+# merge the parallel fingers of Magic's netlist of integrator 1 for the whole-modulator benches
+build/layout/int1.merged.spice: build/layout/int1.mag layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/int1.toml int1
+	python3 layout/merge_fingers.py build/extracted/int1.spice $@
+
 layout: tools build/layout/int1.mag
 	$(SIGNOFF) run signoff/int1.toml
 
@@ -78,7 +83,7 @@ pytest: $(VENV)/ready
 	python3 -m pytest -v tests
 
 # sign off every configuration, then list what is still open
-signoff: build build/layout/int1.mag
+signoff: build build/layout/int1.mag build/layout/int1.merged.spice
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \

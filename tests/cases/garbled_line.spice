@@ -1,0 +1,6 @@
+* fingers, with a line cut short
+.subckt fingers a b g vss
+X0 a g b vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X1 a g b vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+Cw0 a b
+.ends fingers

@@ -110,7 +110,7 @@ self-checking bench, the reset test and the flow are not built yet and stand on 
 | path | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `gazrel.sp` |
-| `layout/int1.tcl` | Magic script that draws integrator 1, and `layout/int1_png.py` for its picture |
+| `layout/int1.tcl` | Magic script that draws integrator 1, `layout/int1_png.py` for its picture, and `layout/merge_fingers.py`, which merges the parallel fingers of its extracted netlist |
 | `rtl/dwa.sv` | DWA logic |
 | `spice/dwa_cosim.v`, `spice/dwa_cosim.sp` | d_cosim wrapper and its bridges |
 | `benches/` | ngspice testbenches, one a figure group |
