@@ -64,15 +64,15 @@ def read_statements(path):
 
     # join continuation lines to their statement
     statements = []
-    for number_, line in enumerate(lines, start=1):
+    for line_number, line in enumerate(lines, start=1):
         if line.startswith("+"):
             if not statements or statements[-1]["comment"]:
-                raise NetlistError(f"{path}:{number_}: continuation without a statement")
+                raise NetlistError(f"{path}:{line_number}: continuation without a statement")
             statements[-1]["lines"].append(line)
             statements[-1]["text"] += " " + line[1:]
             continue
         comment = not line.strip() or line.lstrip().startswith("*")
-        statements.append({"line": number_, "lines": [line], "text": line, "comment": comment})
+        statements.append({"line": line_number, "lines": [line], "text": line, "comment": comment})
     return statements
 
 
@@ -99,7 +99,7 @@ def merged_line(group):
     count = sum(device["values"].get("m", 1.0) for device in group)
     totals = dict.fromkeys(DIFFUSION, 0.0)
 
-    # sum the diffusion on each net, so that a swapped finger adds its source to the drain
+    # add up the diffusion on each net, so that a swapped finger adds its source to the drain
     for device in group:
         multiplier = device["values"].get("m", 1.0)
         swapped = device["drain"] != first["drain"]

@@ -367,3 +367,88 @@ Three findings concern files of the other blocks and are listed here for their o
   against the 20 pF of the top level.
 - mod_sine runs at ``xtrtol=3`` (3.0 s a cycle against 2.15 s), which costs about 15 CPU-minutes
   of a whole run over ``xtrtol=7``.
+
+Extracted netlist of integrator 1
+---------------------------------
+
+Magic's netlist of integrator 1 (``signoff extract signoff/int1.toml int1``) holds one instance
+for every drawn gate finger and dummy, 263 MOSFETs against the 113 of the flattened schematic
+(54 in int1, 27 in ota1, 14 in cmfb and 9 in each of the two bootstraps). Every finger is one
+more PSP evaluation, and the 150 extra instances add 450 equations to the whole modulator (2511
+against 2061 in the decks below). The 8-cycle deck then takes 32% to 38% more time than with the
+schematic, at nearly the same time points and iterations.
+
+``make build/layout/int1.merged.spice`` extracts the layout and passes Magic's netlist through
+``layout/merge_fingers.py``, which writes one instance for every set of parallel fingers. Fingers
+are parallel when they have the same model, gate, bulk, width, length and other parameters, and
+connect the same two nets as drain and source in either order. The merged instance keeps the
+finger width and takes ``m`` equal to the number of fingers, with ad, as, pd and ps averaged over
+the fingers on the drain and source nets of the first one. A MOSFET with all four terminals on
+one net is dropped, and every capacitor and every other line is copied unchanged. A finger
+without source area (as = 0) is kept apart from the others, because the kit's subcircuit then
+computes all four values from the width. The present layout gives 113 MOSFETs, with 6 shorted
+dummies dropped, and the same 1213 wiring capacitors (2898 fF).
+
+Note that the merge uses ``m``, which the kit's subcircuit declares and passes to PSP as its
+multiplier, and not the summed width with ``ng``. The subcircuit passes given areas to PSP as they
+are and ``ng`` as the finger count, and PSP then gives the drain current of the separate fingers
+but less gate-drain capacitance. For two fingers of 2 um by 0.13 um at tt with 0.6 V on the
+drain, a hand deck gave the following.
+
+=====================================  ============  ============  ============
+netlist                                Id at 0.3 V   Cgd at 0.3 V  Cgd at 1.2 V
+=====================================  ============  ============  ============
+two fingers                            0.291 uA      1.88 fF       3.16 fF
+w = 4 um, ng = 2, summed areas         0.291 uA      1.48 fF       2.70 fF
+w = 4 um, summed areas, no ng          0.392 uA
+w = 2 um, m = 2                        0.291 uA      1.88 fF       3.16 fF
+=====================================  ============  ============  ============
+
+``tests/test_merge_fingers.py`` simulates such a pair before and after the merge and asks for the
+same current and capacitance within 1 ppm, so a lost ``m`` would show as half the current.
+
+signoff accepts the merged netlist as ``extracted``. A copy of ``signoff/int1.toml`` with
+``extracted = "build/layout/int1.merged.spice"``, run with ``--only drawn``, gave "161 devices and
+52 ports match" in lvs and 2898 fF of wiring in pex, the same as Magic's netlist. With a copy of
+``signoff/gazrel.toml`` that gives int1 ``layout = "build/layout/int1.mag"``, ``extracted =
+"build/layout/int1.merged.spice"`` and ``mag_path = ["build/layout"]``, ``signoff sim`` matched
+the merged netlist against the schematic before it simulated it ("Circuits match uniquely").
+``signoff/gazrel.toml`` still simulates the schematic of integrator 1, because the extracted
+integrator does not yet hold its output common mode in int1_loop.
+
+int1_step gave these residuals on Magic's netlist (``signoff sim signoff/int1.toml int1_step
+--corner C``) and on the merged one (the copy of ``signoff/gazrel.toml``), with the CPU seconds
+of each run, up to three at a time on a shared machine.
+
+=========  ===============  ===============  =====  ======
+corner     Magic's netlist  merged netlist   CPU s  CPU s
+                                             Magic  merged
+=========  ===============  ===============  =====  ======
+tt         0.1041%          0.0976%          112    72
+ss_cold    0.2531%          0.2531%          108    87
+=========  ===============  ===============  =====  ======
+
+The up and down residuals agree within 0.0004 percentage points at both corners. At tt the bottom
+residual, which sets the figure, differs by 0.0065 points and the top one by 0.011.
+
+The 8-cycle decks below ran one after the other, six times in turn, while other simulations loaded
+the machine (load 4.3 to 7.2 on 8 cores). The schematic and Magic decks were written by ``signoff sim ...
+mod_dc --corner tt --at vin=0`` and cut as in the section on the timing of 8 cycles. The int1 of
+the Magic deck has the devices of the layout of commit c31f92c with slightly different wiring
+capacitors. The merged deck is the Magic deck with its int1 subcircuit passed through
+``layout/merge_fingers.py``.
+
+===================  ==============  ========  ========  ==========  ===========  ===========
+int1 in the deck     int1 MOSFETs    accepted  rejected  iterations  mean time s  least time s
+===================  ==============  ========  ========  ==========  ===========  ===========
+schematic            113             1210      402       6286        30.1         24.1
+Magic's netlist      263             1244      415       6465        39.8         33.2
+merged netlist       113             1257      415       6434        33.0         25.7
+===================  ==============  ========  ========  ==========  ===========  ===========
+
+The merged netlist takes 10% more time than the schematic on average over the six turns and 7% in
+the quietest one, against 32% and 38% for Magic's netlist. It has 4% more accepted points and 2%
+more iterations than the schematic, and its 1213 wiring capacitors raise the nonzeros of the
+matrix from 12807 to 14933, which raised the factor time from 0.81 s to 1.27 s in the first turn.
+Each time is the user time of ``ngspice -b run.sp`` under ``/usr/bin/time``, with the script of
+commit bda97da, whose output for int1 is the same as that of the final script.
