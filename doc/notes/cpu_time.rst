@@ -392,15 +392,17 @@ dummies dropped, and the same 1213 wiring capacitors (2898 fF).
 Note that the merge uses ``m``, which the kit's subcircuit declares and passes to PSP as its
 multiplier, and not the summed width with ``ng``. The subcircuit passes given areas to PSP as they
 are and ``ng`` as the finger count, and PSP then gives the drain current of the separate fingers
-but less gate-drain capacitance. For two fingers of 2 um by 0.13 um at tt with 0.6 V on the
-drain, a hand deck gave the following.
+but less gate-drain capacitance. Without ``ng``, the summed device is one wide finger with more
+subthreshold current. A hand deck at tt gave the following for two fingers of 2 um by 0.13 um
+with 0.6 V on the drain, with Cgd taken from the drain current at 1 MHz with the gate driven. The
+two fingers gave the same figures in either orientation.
 
 =====================================  ============  ============  ============
 netlist                                Id at 0.3 V   Cgd at 0.3 V  Cgd at 1.2 V
 =====================================  ============  ============  ============
 two fingers                            0.291 uA      1.88 fF       3.16 fF
 w = 4 um, ng = 2, summed areas         0.291 uA      1.48 fF       2.70 fF
-w = 4 um, summed areas, no ng          0.392 uA
+w = 4 um, summed areas, no ng          0.392 uA      1.88 fF       3.17 fF
 w = 2 um, m = 2                        0.291 uA      1.88 fF       3.16 fF
 =====================================  ============  ============  ============
 
@@ -432,8 +434,9 @@ The up and down residuals agree within 0.0004 percentage points at both corners.
 residual, which sets the figure, differs by 0.0065 points and the top one by 0.011.
 
 The 8-cycle decks below ran one after the other, six times in turn, while other simulations loaded
-the machine (load 4.3 to 7.2 on 8 cores). The schematic and Magic decks were written by ``signoff sim ...
-mod_dc --corner tt --at vin=0`` and cut as in the section on the timing of 8 cycles. The int1 of
+the machine (load 4.3 to 7.2 on 8 cores). The schematic and Magic decks were written by
+``signoff sim ... mod_dc --corner tt --at vin=0`` and cut as in the section on the timing of 8
+cycles. The int1 of
 the Magic deck has the devices of the layout of commit c31f92c with slightly different wiring
 capacitors. The merged deck is the Magic deck with its int1 subcircuit passed through
 ``layout/merge_fingers.py``.
@@ -446,9 +449,27 @@ Magic's netlist      263             1244      415       6465        39.8       
 merged netlist       113             1257      415       6434        33.0         25.7
 ===================  ==============  ========  ========  ==========  ===========  ===========
 
-The merged netlist takes 10% more time than the schematic on average over the six turns and 7% in
-the quietest one, against 32% and 38% for Magic's netlist. It has 4% more accepted points and 2%
-more iterations than the schematic, and its 1213 wiring capacitors raise the nonzeros of the
-matrix from 12807 to 14933, which raised the factor time from 0.81 s to 1.27 s in the first turn.
+The iterations are the transient iterations that ``rusage all`` reports. The merged netlist takes
+10% more time than the schematic on average over the six turns and 7% in the quietest one, against
+32% and 38% for Magic's netlist. It has 4% more accepted points and 2% more iterations than the
+schematic, and its matrix has 14933 nonzeros against 12807, which raised the factor time from
+0.81 s to 1.27 s in the first turn.
 Each time is the user time of ``ngspice -b run.sp`` under ``/usr/bin/time``, with the script of
 commit bda97da, whose output for int1 is the same as that of the final script.
+
+The whole mod_dc run (``signoff sim CONFIG mod_dc --corner tt --at vin=0``, 163.5 cycles) ran with
+the three netlists at the same time, on commit 39afd4b with the layout of c31f92c, at a load of 5
+to 10. The Magic configuration is the copy of ``signoff/gazrel.toml`` without the ``extracted``
+key.
+
+=================  =========  =========  =====
+int1 in the bench  mean code  idd mA     CPU s
+=================  =========  =========  =====
+schematic          3.5000     0.9501     519
+Magic's netlist    3.5000     0.9762     700
+merged netlist     3.5000     0.9766     563
+=================  =========  =========  =====
+
+The merged netlist costs 8% more than the schematic here and Magic's netlist 35% more. Both
+extracted netlists draw 2.7% more supply current than the schematic and agree with each other
+within 0.04%.
