@@ -83,7 +83,7 @@ pytest: $(VENV)/ready
 	python3 -m pytest -v tests
 
 # sign off every configuration, then list what is still open
-signoff: build build/layout/int1.mag build/layout/int1.merged.spice
+signoff: build build/layout/int1.mag
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \

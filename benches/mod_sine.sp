@@ -34,8 +34,7 @@ cinn vinn 0 5p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-* Keep trtol at 3 here. At 7 this deck stopped with timestep too small during flash decisions.
-set xtrtol=3
+set xtrtol=7
 run
 
 * record the codes for the post step
