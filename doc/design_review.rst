@@ -5,7 +5,8 @@ The plan of Gazrel was reviewed against the specification before any circuit was
 twice more by reading the plan alone. Rows 23 to 30 come from a review of the first whole
 modulator, which ran int1_step at three corners with its inner nodes saved, and from the work that
 followed. Rows 31 to 34 come from a review of the bootstrapped switch by a reviewer given only the
-specification and the block's plan, who simulated the block on its own. Each row gives a case that failed on paper, how serious it
+specification and the block's plan, who simulated the block on its own. Rows 35 to 39 come from
+the start-up work and the drawing of integrator 1. Each row gives a case that failed on paper, how serious it
 is, what was changed, and the test or run that now covers it. "Pending" means the part that
 carries the fix is not built yet and the case stands in ``signoff/pending``.
 
@@ -186,8 +187,10 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - A layout fault that couples a phase line into a summing node nets no charge between the two
        p2e falls that ``int1_step`` compares, so it would not be caught.
      - minor
-     - Not built as a coupling fault yet, because the extracted residual still fails. The planted
-       layout fault packs the capacitor units too close, and DRC catches it.
+     - Not built as a coupling fault. A fault caught by ``int1_residual`` would rerun the
+       extracted ``int1_step`` at four corners in every CI run, against a CPU budget that is
+       already exceeded. The planted layout fault packs the capacitor units too close, and DRC
+       catches it.
      - ``signoff/int1.toml`` fault ``int1_unit_gap``
    * - 26
      - At ss_cold the input transmission gates are near threshold at mid-rail, and the bottom
@@ -278,6 +281,26 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
        ss_cold.
      - serious
      - The bootstrap nets stay beside their rows with the boost capacitors next to them (about
-       20 fF). The extracted residual is still 1.2% at ss_cold and 1.1% at ss_hot, and stays
-       pending with the attempts in doc/notes/int1_layout.rst.
+       20 fF), 400 fF boost capacitors, the CMFB switched capacitors beside their switches, and
+       5 um top-plate switches. The extracted residual is at most 0.26% over the corners
+       (doc/notes/int1_layout.rst).
      - ``int1_step`` in ``signoff/int1.toml`` at every corner
+   * - 38
+     - With the channel tracks in alphabetical order, cmg ran beside p1 (4.6 fF), and the drawn
+       integrator 1 held its output common mode 67 mV to 109 mV from vcm over the corners in
+       ``int1_loop``, which voided every OTA1 margin.
+     - serious
+     - Phase lines first and the CMFB line between the two sides of a pair in every CMFB
+       channel, the cmg trunk beside cmd: 16 mV to 26 mV. Larger sense capacitors, a half-width
+       line dummy and a wider replica sink hold it within 8.5 mV on a copy of the extracted deck,
+       but put the schematic up to 17 mV high. ``signoff/gazrel.toml`` keeps the schematic of
+       integrator 1 until then (doc/notes/int1_extracted_cm.rst).
+     - ``int1_layout`` in ``signoff/pending``
+   * - 39
+     - On the extracted netlist of integrator 1, ``int1_loop`` finds no first operating point at
+       tt and ff_cold with KLU, and the sparse solver fails at ss_cold. The matrix is near
+       singular (floating bootstrap and CMFB nodes), so the result hangs on the pivot order.
+     - serious
+     - Open. The loop bench needs holds on those nodes, or another start, before the drawn cell
+       can replace the schematic in ``signoff/gazrel.toml``.
+     - ``int1_layout`` in ``signoff/pending``

@@ -473,3 +473,13 @@ merged netlist     3.5000     0.9766     563
 The merged netlist costs 8% more than the schematic here and Magic's netlist 35% more. Both
 extracted netlists draw 2.7% more supply current than the schematic and agree with each other
 within 0.04%.
+
+mod_sine at xtrtol 7
+--------------------
+
+With the breakpoints on the comparator clock, ``signoff sim signoff/gazrel.toml mod_sine
+--corner tt`` at ``xtrtol=7`` on the sources of commit c31f92c finished with 59.81 dB in 3352
+CPU-seconds (64 minutes of wall time beside up to ten other simulations on 8 cores). The same
+deck at ``xtrtol=3``, started at the same time, had not finished after its 75-minute limit (3997
+CPU-seconds), so the two settings were not compared on the same sources. mod_sine now runs at
+``xtrtol=7``, like every other modulator deck, with a 120-minute limit.

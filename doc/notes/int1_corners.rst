@@ -336,7 +336,8 @@ count there, and only the hold-phase margin misses its 55 degrees. The hold loop
 950 MHz at ss_cold (809 MHz at tt), where the gain boosters' own loops are close, as the comment
 on the boosters in ``spice/ota1.sp`` records (at 5 uA a booster the hold margin was 54 degrees at
 ss_cold). The best figure is 53.9 degrees (commit 12d2edf, with the wire loads), and
-``ota1_hold_pm`` stays pending after the attempts above. Note that the CM error at ss_cold is
+``ota1_hold_pm`` stayed pending after the attempts above, until the slower boosters of the next
+section. Note that the CM error at ss_cold is
 only 0.03 mV inside the check.
 
 Hold-phase margin after the drawing
@@ -376,7 +377,8 @@ ff_cold    82.2    77.1     89.0   97.8      9.73    6.28     0.433
 
 The first six columns come from ``int1_loop`` and the residual from ``int1_step``, each run with
 ``signoff sim`` on a copy of ``signoff/gazrel.toml`` without the layout key of integrator 1, so
-on the schematic. The hold-phase margin meets its 55 degrees at every corner. The held common
+on the schematic. The hold-phase margin meets its 55 degrees at every corner, so ``ota1_hold_pm`` left the
+pending list. The held common
 mode at ff_cold is 0.27 mV inside the bench's 10 mV check.
 
 Working commits

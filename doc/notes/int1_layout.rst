@@ -56,30 +56,22 @@ no router.
 State
 -----
 
-The layout of commit 5d14b9f meets ``int1_residual`` at the four corners. ``signoff run
-signoff/int1.toml -j 3`` on its sources ended in SIGNOFF PASS: no DRC violation, an LVS match,
-88576 um2, the planted unit-gap fault caught by DRC, and these residuals on the extracted
-netlist:
+The layout of commit c31f92c meets ``int1_residual`` at the four corners. Its extracted
+netlist gives these residuals in the CI run recorded in ``doc/signoff_runs.rst`` (``signoff run
+signoff/int1.toml``, which also found no DRC violation, an LVS match and 88576 um2, and caught
+the planted unit-gap fault by DRC):
 
-=========  =========  =======  =======  ======  ======
-corner     residual   up       down     bottom  top
-           (%)        (%)      (%)      (%)     (%)
-=========  =========  =======  =======  ======  ======
-tt         0.227      +0.227   -0.078   -0.185  +0.152
-ss_cold    0.361      -0.145   -0.361   -0.261  +0.004
-ss_hot     0.210      +0.161   -0.017   -0.210  -0.110
-ff_cold    0.312      +0.312   -0.166   -0.224  +0.269
-=========  =========  =======  =======  ======  ======
+CITABLE
 
-On the schematic of the same commit, ``signoff sim signoff/gazrel.toml BENCH --corner CORNER``
-gives:
+The schematic of the same commit gives 0.143% at tt, 0.166% at ss_cold, 0.153% at ss_hot and
+0.433% at ff_cold (``signoff sim`` of ``int1_step`` on a copy of ``signoff/gazrel.toml``), and its
+loop figures are in ``int1_corners.rst``. ``signoff/gazrel.toml`` still simulates the schematic
+of integrator 1, because on the extracted netlist ``int1_loop`` holds the output common mode too
+far from vcm (``int1_extracted_cm.rst``).
 
-=========  ==========  =====  =======  =====  ========
-corner     residual    pm     hold_pm  cm_pm  cm_hold
-           (%)
-=========  ==========  =====  =======  =====  ========
-SCHTABLE
-=========  ==========  =====  =======  =====  ========
+Commit 5d14b9f, before the channel order of the CMFB nets changed, gave 0.227% at tt, 0.361% at
+ss_cold, 0.210% at ss_hot and 0.312% at ff_cold on the extracted netlist (``signoff run
+signoff/int1.toml -j 3``).
 
 Earlier figures
 ---------------
@@ -240,7 +232,13 @@ before commit 4310fa5 (attempts 7 to 9) or on it (attempt 10), with ``signoff si
     (extracted, ss_hot) for 6 um, against 0.502% on the schematic at ff_cold, and 0.462%,
     0.490% and 0.253% for 4 um.
 12. OTA1's booster loads from 3 um to 2 um, so the boosters run at 2.5 uA instead of 3.75 uA
-    (commit 5d14b9f, for the hold-phase margin in ``int1_corners.rst``): the tables under State.
+    (commit 5d14b9f, for the hold-phase margin in ``int1_corners.rst``): the figures under State.
+13. The CMFB line between the two sides of a differential pair, and the phase lines first in
+    every channel that holds a CMFB net (``int1_extracted_cm.rst``): 0.113% at tt, 0.255% at
+    ss_cold, 0.228% at ss_hot and 0.110% at ff_cold (``signoff run signoff/int1.toml -j 4``).
+14. Attempt 13 with the cmg trunk beside the cmd trunk (commit c31f92c): 0.104% at tt, 0.253% at
+    ss_cold, 0.229% at ss_hot and 0.104% at ff_cold in the same run, and the table under State
+    in CI.
 
 Failures met on the way
 -----------------------

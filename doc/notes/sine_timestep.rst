@@ -180,8 +180,10 @@ At tt the mean codes were 1.5000, 3.5078 and 5.5000 before. At -0.2 V the code i
 3.5078). The supply current at tt and vin = 0 is 0.9506 mA (0.9507 mA in the CI run on 2f512fd).
 
 The startup deck shares the breakpoints. ``signoff sim signoff/gazrel.toml startup --corner
-ss_cold`` on ca4de10 gave 7 cycles, as in the CI run. mod_sine keeps ``xtrtol=3``, because it
-has not yet been run at 7 with the breakpoints.
+ss_cold`` on ca4de10 gave 7 cycles, as in the CI run. ``signoff sim signoff/gazrel.toml
+mod_sine --corner tt`` at ``xtrtol=7`` with the breakpoints ran through on the sources of commit
+c31f92c (59.81 dB), so mod_sine now runs at ``xtrtol=7`` like the other decks (see the CPU time
+note).
 
 Working commits
 ---------------

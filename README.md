@@ -91,10 +91,14 @@ The three clock rows hold at 49, 50 and 51% clock duty, because the datasheet al
 
 Integrator 1 is drawn by `layout/int1.tcl` and has its own configuration, `signoff/int1.toml`
 (kind analog), which includes the locked `signoff/int1.limits.toml` and judges DRC, LVS and
-`int1_residual` on the extracted netlist at every corner. The layout is drawn for the final
-netlist and passes DRC and LVS, but its extracted residual misses 0.5% at ss_cold and ss_hot, so
-`signoff/gazrel.toml` still simulates the schematic of integrator 1, now without estimated wire
-loads.
+`int1_residual` on the extracted netlist at every corner. The layout passes DRC and LVS and meets
+`int1_residual` at every corner. `signoff/gazrel.toml` still simulates the schematic of
+integrator 1 (without estimated wire loads), because on the extracted netlist `int1_loop` holds
+the output common mode 16 mV to 26 mV from vcm, beyond its 10 mV check
+(`doc/notes/int1_extracted_cm.rst`). `make build/layout/int1.merged.spice` writes the extracted
+netlist with its parallel fingers merged, which the whole modulator will simulate at about 10%
+more CPU time than the schematic, against 32% to 38% for Magic's netlist
+(`doc/notes/cpu_time.rst`).
 
 Two faults are planted. `tests/faults/clkgen_no_replica.patch` starts phase 1 from the p2 line
 instead of the DAC-gate replica, and `clock_gap` must catch it.
