@@ -302,6 +302,12 @@ the partial benches, a whole run needs about 200 CPU-minutes, of which the whole
 CPU-minutes that CI allows, so ``cpu_budget`` can only be met by a cheaper modulator cycle or
 fewer whole-modulator cycles.
 
+The CI run on commit 1e1e767, in which every whole-modulator run finished, took 66.9 minutes of
+wall time and 280 CPU-minutes (user time of the whole ``.ci/run`` under ``/usr/bin/time``,
+package installation, the DWA build and the unit tests included) on 8 cores. The gazrel spec
+check took 3828 s of wall time, in which mod_sine (``xtrtol=7``) ran alone from 05:15 to 06:10,
+55 minutes of one core, on the critical path. ``signoff/int1.toml`` took about 3 minutes.
+
 Cuts in the partial benches
 ---------------------------
 

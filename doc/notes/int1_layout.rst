@@ -57,11 +57,19 @@ State
 -----
 
 The layout of commit c31f92c meets ``int1_residual`` at the four corners. Its extracted
-netlist gives these residuals in the CI run recorded in ``doc/signoff_runs.rst`` (``signoff run
-signoff/int1.toml``, which also found no DRC violation, an LVS match and 88576 um2, and caught
+netlist gives these residuals in the CI run on commit 1e1e767 recorded in
+``doc/signoff_runs.rst`` (``signoff run signoff/int1.toml``, which also found no DRC violation, an LVS match and 88576 um2, and caught
 the planted unit-gap fault by DRC):
 
-CITABLE
+=========  =========  =======  =======  ======  ======
+corner     residual   up       down     bottom  top
+           (%)        (%)      (%)      (%)     (%)
+=========  =========  =======  =======  ======  ======
+tt         0.104      +0.073   +0.037   -0.104  -0.022
+ss_cold    0.253      -0.252   -0.253   -0.169  -0.065
+ss_hot     0.229      +0.006   -0.010   -0.146  -0.229
+ff_cold    0.104      +0.104   +0.034   -0.025  +0.057
+=========  =========  =======  =======  ======  ======
 
 The schematic of the same commit gives 0.143% at tt, 0.166% at ss_cold, 0.153% at ss_hot and
 0.433% at ff_cold (``signoff sim`` of ``int1_step`` on a copy of ``signoff/gazrel.toml``), and its

@@ -28,25 +28,26 @@ Verilator.
 ## Results
 
 Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted.
-"CI" is the `signoff run` of `.ci/run` on a clean clone of commit 2f512fd, a working commit with the sources of 3002190 that was lost before it landed (57.0 minutes of wall
-time, 192 CPU-minutes on 8 cores); `doc/signoff_runs.rst` lists every figure of that run at every
-corner. The model is not built yet.
+"CI" is the `signoff run` of `.ci/run` on a clean clone of commit 1e1e767 (66.9 minutes of wall
+time and 280 CPU-minutes on 8 cores, the whole `.ci/run` counted); `doc/signoff_runs.rst` lists
+every figure of that run at every corner. The model is not built yet.
 
 | figure | tt | worst corner | limit |
 |---|---|---|---|
-| SNDR, -3 dBFS tone, 1024 samples | 61.35 dB | tt only | at least 58 dB |
+| SNDR, -3 dBFS tone, 1024 samples | 59.81 dB | tt only | at least 58 dB |
+| mean code error at -0.2, 0 and +0.2 V | 0.10 % FS | 0.10 % FS | at most 2 % FS |
 | supply current at vin = 0 (DWA core not counted) | 0.95 mA | tt only | at most 4.5 mA |
-| start-up, CMFB lines from either extreme | 4 cycles | 7 (ss_cold) | at most 32 cycles |
-| OTA1 hold-phase margin | 68.7 deg | 52.6 deg (ss_cold, missed) | at least 55 deg |
-| integrator-1 residual, schematic | 0.11 % | 0.28 % (ss_cold) | at most 0.5 % |
-| integrator-1 residual, extracted | 0.27 % | 1.25 % (ss_cold, missed) | at most 0.5 % |
+| start-up, CMFB lines from either extreme | 3 cycles | 7 (ss_cold) | at most 32 cycles |
+| OTA1 hold-phase margin | 72.9 deg | 56.9 deg (ss_cold) | at least 55 deg |
+| integrator-1 residual, schematic | 0.14 % | 0.43 % (ff_cold) | at most 0.5 % |
+| integrator-1 residual, extracted | 0.10 % | 0.25 % (ss_cold) | at most 0.5 % |
 | comparator offset sigma, 30 samples, comparator 4 and 7 | 8.3, 14.9 mV | tt only | at most 15 mV |
-| start-up at every corner, OTA2 margins, clock rows | met | met | |
+| overload recovery, OTA2 margins, clock rows | met | met | |
 
-mean_code and overload_recovery give no figure in that run for 4 of their 16 runs, which stopped
-with "timestep too small" (mod_dc at ss_cold and ss_hot, mod_overload at ss_cold and ff_cold);
-the other runs meet their rows. The model, the DWA benches and the datasheet are not built yet.
-`signoff/pending` lists every open item with its reason.
+Every transistor row of `signoff/gazrel.toml` holds at the four corners in that run, and
+`signoff/int1.toml` passes. The model, the DWA benches and the datasheet are not built yet, and
+the whole-modulator benches still simulate the schematic of integrator 1. `signoff/pending`
+lists every open item with its reason.
 
 ## Using it
 
@@ -56,14 +57,18 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilato
     make typ     # the whole modulator at 27 C and 1.2 V: mean code at 0 V, then SNDR
     make test    # unit tests, layout, then signoff run on every configuration, then the open items
 
-`make typ` takes about 50 minutes, most of it in the 1044-cycle SNDR run (about 1.8 s of CPU a
-cycle, `doc/notes/cpu_time.rst`). `make test` took 57 minutes on 8 cores (192 CPU-minutes) (see
-`doc/signoff_runs.rst`). A missing tool, kit or library stops either target with a message that
+`make typ` runs its two benches one after the other. It has not been timed as a whole: mod_dc at
+vin = 0 took 519 CPU-seconds in a run of the CPU note and mod_sine 55 minutes of one core in the
+CI run, so expect about an hour (`doc/notes/cpu_time.rst`). `make test` took 66.9 minutes on 8 cores (280
+CPU-minutes, see `doc/signoff_runs.rst`). A missing tool, kit or library stops either target with a message that
 names it. Three more targets run outside CI:
 
     make layout     # draw integrator 1 in Magic, then sign it off alone (signoff/int1.toml)
     make corners    # mod_dc and mod_sine at the four corners, 30-sample flash mismatch, doc/corners.rst
     make crossings  # each block's shortest bench at the crossings of the ranges, doc/crossings.rst
+
+`make corners` has not been run yet (about 5 CPU-hours, most of it in mod_sine at four corners),
+so `doc/corners.rst` does not exist yet.
 
 `signoff run` prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in `signoff/pending`, which
