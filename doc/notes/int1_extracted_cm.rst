@@ -53,36 +53,10 @@ These layout changes are in commit c31f92c, and they also lowered the extracted
 ``int1_residual`` (``int1_layout.rst``).
 
 The rest of the error comes from the circuit. Larger CMFB sense capacitors halve every charge
-error above, a half-width line dummy and no p1b dummies take out the charge that the drawn
-wiring already supplies, and a wider replica sink of OTA1 centres the output common mode over
-the corners. The tries, each at the four corners with the held error in mV that ``int1_loop``
+error above, a half-width line dummy takes out part of the charge that the drawn wiring already
+supplies, and a wider replica sink of OTA1 centres the output common mode over the corners in
+place of taking out the p1b dummies (tries 5 and 8). The tries, each at the four corners with the held error in mV that ``int1_loop``
 compares against 10 mV:
-
-=====  =========  =========
-capacitors taken out (layout with the phase lines first)        phase 2    phase 1
-                                                                (mV)       (mV)
-==============================================================  =========  =========
-none                                                            -9.3       -19.3
-switched-capacitor bottom plates to phase lines (12)            +7.5       -3.9
-CMFB line to phase lines (11)                                   -8.5       -15.1
-switched-capacitor top plates to phase lines (12)               -8.6       -17.4
-==============================================================  =========  =========
-
-The bottom plates take about 0.3 fF from p1 and 0.6 fF from p1b, whose edges at the end of
-phase 1 do not cancel, and the p1b dummies beside them add their own gate wiring.
-
-Fix
----
-
-The layout keeps every phase line away from the CMFB nets: in a channel that holds a CMFB net,
-the phase lines and the bootstrap nets come first, then the static nets, then the switched
-capacitors, and the CMFB line runs between the two sides of a differential pair (the folding
-nodes or the outputs), right before the body net. The cmg trunk stands beside the cmd trunk.
-
-The CMFB capacitors are twice as large (60 fF sense, 30 fF switched), which halves every charge
-error above, the line dummy is half the switch width, and the replica sink of OTA1 is 3.7%
-wider, which centres the output common mode over the corners. The attempts, each at the four
-corners with the held error that ``int1_loop`` compares against 10 mV:
 
 =====  ==============================================================  ====  =======  ======  =======
 try    layout or netlist                                               tt    ss_cold  ss_hot  ff_cold
@@ -140,11 +114,22 @@ sparse solver in place of KLU                                       found direct
                                                                     settled 66 mV off zero
 clock held high for the operating point (phase 2, boost             no operating point at tt and
 capacitors charged)                                                 ff_cold
-a 2 us transient operating point with the clock held                found at every corner, but the
+a 2 us transient operating point with the clock held                found at tt, ss_cold and ss_hot,
+                                                                    but the
                                                                     output common mode had not
                                                                     settled after 24 cycles (0.636 V
                                                                     and 0.642 V at tt)
 no operating point (uic), 24 cycles from zero                       stopped after 94 ns at ff_cold
+pivrel 0.1                                                          first point by the transient
+                                                                    operating point at tt, settled
+                                                                    state as with sparse, but each
+                                                                    held point also needed it, and
+                                                                    that cannot settle the 1 GH
+                                                                    holds (held y1 at 0.646 V)
+.nodeset of the bias, output, summing and gate nodes at the         first point by the transient
+values of a direct operating point                                  operating point at tt (run
+                                                                    stopped there)
+gmin 1e-10                                                          no operating point at tt
 ==================================================================  ===================================
 
 The fix stays open with the ``int1_layout`` item of ``signoff/pending``: a loop bench whose
