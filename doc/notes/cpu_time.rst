@@ -307,6 +307,9 @@ wall time and 280 CPU-minutes (user time of the whole ``.ci/run`` under ``/usr/b
 package installation, the DWA build and the unit tests included) on 8 cores. The gazrel spec
 check took 3828 s of wall time, in which mod_sine (``xtrtol=7``) ran alone from 05:15 to 06:10,
 55 minutes of one core, on the critical path. ``signoff/int1.toml`` took about 3 minutes.
+A second run on commit 830d59a (the same sources, with notes added) gave the same figures in
+51.4 minutes of wall time and 229 CPU-minutes, with nothing else running on the machine; its
+mod_sine took 41 minutes.
 
 Cuts in the partial benches
 ---------------------------

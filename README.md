@@ -28,8 +28,8 @@ Verilator.
 ## Results
 
 Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted.
-"CI" is the `signoff run` of `.ci/run` on a clean clone of commit 1e1e767 (66.9 minutes of wall
-time and 280 CPU-minutes on 8 cores, the whole `.ci/run` counted); `doc/signoff_runs.rst` lists
+"CI" is the `signoff run` of `.ci/run` on a clean clone of commit 830d59a (51.4 minutes of wall
+time and 229 CPU-minutes on 8 cores, the whole `.ci/run` counted); `doc/signoff_runs.rst` lists
 every figure of that run at every corner. The model is not built yet.
 
 | figure | tt | worst corner | limit |
@@ -58,8 +58,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilato
     make test    # unit tests, layout, then signoff run on every configuration, then the open items
 
 `make typ` runs its two benches one after the other. It has not been timed as a whole: mod_dc at
-vin = 0 took 519 CPU-seconds in a run of the CPU note and mod_sine 55 minutes of one core in the
-CI run, so expect about an hour (`doc/notes/cpu_time.rst`). `make test` took 66.9 minutes on 8 cores (280
+vin = 0 took 519 CPU-seconds in a run of the CPU note and mod_sine 41 minutes of one core in the
+CI run, so expect about 50 minutes (`doc/notes/cpu_time.rst`). `make test` took 51.4 minutes on 8 cores (229
 CPU-minutes, see `doc/signoff_runs.rst`). A missing tool, kit or library stops either target with a message that
 names it. Three more targets run outside CI:
 
