@@ -230,6 +230,15 @@ foreach ph 2 1
   let t = (tv*ti - 1)/(tv + ti + 2)
   let t_db = db(t)
   let t_ph = 180/pi*cph(t)
+
+  * record the loop gain for the datasheet
+  set wr_vecnames
+  set wr_singlescale
+  if $ph eq 2
+    wrdata loop_phase2.dat t_db t_ph
+  else
+    wrdata loop_phase1.dat t_db t_ph
+  end
   let ugf = -1
   let ph_u = -999
   if t_db[0] > 0 and vecmin(t_db) < 0

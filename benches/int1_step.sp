@@ -103,6 +103,11 @@ save v(y1p) v(y1n) v(p2e)
 tran 100p $&tstop 0 250p
 let y1d = v(y1p) - v(y1n)
 
+* record y1 for the datasheet's settling plot
+set wr_vecnames
+set wr_singlescale
+wrdata step.dat y1d v(p2e)
+
 * y1 at the fall of p2e in the cycle before each case and in the case itself
 foreach cyc 18 21 24 31
   if $cyc eq 18
