@@ -21,3 +21,42 @@ dwa-clean:
 	rm -rf build/dwa $(DWA_COSIM)
 
 clean: dwa-clean
+
+# DWA testbenches and flow
+# Each writes only into its run folder, signoff's own or build/dwa_run by hand.
+DWA_RUN ?= $(or $(SIGNOFF_DIR),build/dwa_run)
+DWA_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+DWA_GATES := $(DWA_RUN)/results/ihp-sg13g2/dwa/base/1_2_yosys.v
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+.PHONY: dwa_tb dwa_reset dwa_flow dwa_gates
+
+dwa_tb:
+	@command -v iverilog >/dev/null || { echo "error: iverilog not found on PATH" >&2; exit 1; }
+	mkdir -p $(DWA_RUN)
+	$(IVERILOG) -o $(DWA_RUN)/dwa_tb.vvp rtl/dwa.sv rtl/dwa_tb.sv
+	vvp -n $(DWA_RUN)/dwa_tb.vvp
+
+# synthesize with the flow's own Yosys step
+dwa_gates:
+	mkdir -p $(DWA_RUN)
+	$(MAKE) -C $(FLOW_HOME) DWA_ROOT=$(CURDIR) WORK_HOME=$(abspath $(DWA_RUN)) \
+	  DESIGN_CONFIG=$(CURDIR)/flow/dwa/config.mk synth > $(DWA_RUN)/synth.log 2>&1 \
+	  || { tail -20 $(DWA_RUN)/synth.log >&2; echo "error: synthesis failed ($(DWA_RUN)/synth.log)" >&2; exit 1; }
+	@test -s $(DWA_GATES) || { echo "error: synthesis wrote no $(DWA_GATES)" >&2; exit 1; }
+
+# run the reset test on the RTL, then on the gates
+dwa_reset: dwa_gates
+	@command -v iverilog >/dev/null || { echo "error: iverilog not found on PATH" >&2; exit 1; }
+	@test -f $(DWA_CELLS)/sg13g2_stdcell.v || { echo "error: no sg13g2_stdcell Verilog in $(DWA_CELLS)" >&2; exit 1; }
+	$(IVERILOG) -o $(DWA_RUN)/reset_rtl.vvp rtl/dwa.sv rtl/dwa_reset_tb.sv
+	@echo "dwa_reset: RTL"
+	vvp -n $(DWA_RUN)/reset_rtl.vvp
+	iverilog -g2012 -o $(DWA_RUN)/reset_gates.vvp $(DWA_CELLS)/sg13g2_udp.v $(DWA_CELLS)/sg13g2_stdcell.v \
+	  $(DWA_GATES) rtl/dwa_reset_tb.sv > $(DWA_RUN)/reset_gates.log 2>&1 \
+	  || { tail -20 $(DWA_RUN)/reset_gates.log >&2; exit 1; }
+	@echo "dwa_reset: synthesized netlist $(notdir $(DWA_GATES)) on the kit's cell models"
+	vvp -n $(DWA_RUN)/reset_gates.vvp
+
+dwa_flow:
+	flow/dwa/run.sh $(DWA_RUN)
