@@ -60,3 +60,23 @@ dwa_reset: dwa_gates
 
 dwa_flow:
 	flow/dwa/run.sh $(DWA_RUN)
+
+# supply current of the routed DWA at transistor level, outside CI
+# It routes the block afresh in build/dwa_current and takes about half an hour of one core.
+DWA_CURRENT := build/dwa_current
+DWA_ROUTED := $(DWA_CURRENT)/results/ihp-sg13g2/dwa/base
+
+.PHONY: dwa_current
+
+dwa_current:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || { echo "error: ihp-sg13g2 not found under $(PDK_ROOT)" >&2; exit 1; }
+	rm -rf $(DWA_CURRENT)
+	flow/dwa/run.sh $(DWA_CURRENT)
+	python3 benches/dwa_netlist.py $(DWA_ROUTED)/6_final.v \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+	  $(DWA_CURRENT)/dwa_gates.spice --spef $(DWA_ROUTED)/6_final.spef
+	python3 benches/dwa_codes.py $(DWA_CURRENT)/dwa_codes.sp | tee $(DWA_CURRENT)/codes.log
+	cp benches/dwa_current.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(DWA_CURRENT)/
+	cd $(DWA_CURRENT) && PDK=ihp-sg13g2 ngspice -b dwa_current.sp > dwa_current.log 2>&1 \
+	  || { tail -20 dwa_current.log >&2; echo "error: ngspice failed ($(DWA_CURRENT)/dwa_current.log)" >&2; exit 1; }
+	python3 benches/dwa_current_check.py $(DWA_CURRENT)/dwa_current.log $(DWA_CURRENT)/codes.log
