@@ -9,13 +9,16 @@ TOLERANCE = 0.03
 
 
 def figure(text, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
-    if not found:
-        sys.exit(f"error: no {name} in the log")
-    try:
-        return float(found[-1])
-    except ValueError:
-        sys.exit(f"error: {name} = {found[-1]}, not a number")
+    # ngspice lists the param measures a second time as failed, so take the numbers it printed
+    numbers = set()
+    for value in re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M):
+        try:
+            numbers.add(float(value))
+        except ValueError:
+            pass
+    if len(numbers) != 1:
+        sys.exit(f"error: {len(numbers)} values of {name} in the log")
+    return numbers.pop()
 
 
 def main():

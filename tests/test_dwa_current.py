@@ -32,14 +32,15 @@ def test_current_known_answer(tmp_path):
     assert "idd_ua = 62.23" in result.stdout
 
 
-def test_current_takes_the_last_value(tmp_path):
-    log = "idd_ua = failed\nidd_ua = 3.1e+01\nsel0_duty = 0.5\n"
+def test_current_skips_the_failed_listing(tmp_path):
+    log = "idd_ua = 3.1e+01\nsel0_duty = 0.5\nidd_ua = failed\nsel0_duty = failed\n"
     result = check(tmp_path, log, "sel0_expected = 0.5\n")
     assert result.returncode == 0, result.stderr
     assert "idd_ua = 31.00" in result.stdout
 
 
 @pytest.mark.parametrize("log", ["sel0_duty = 0.5\n", "idd_ua = failed\nsel0_duty = 0.5\n",
+                                 "idd_ua = 30\nidd_ua = 31\nsel0_duty = 0.5\n",
                                  "idd_ua = -3e+01\nsel0_duty = 0.5\n", ""])
 def test_current_missing_or_garbled(tmp_path, log):
     assert check(tmp_path, log, "sel0_expected = 0.5\n").returncode != 0

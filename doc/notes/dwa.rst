@@ -151,7 +151,11 @@ cycles (``benches/dwa_codes.py``, written into the run folder). The clock runs a
 the time for which sel0 is high against the reference model's rotation, within 0.03, so a netlist
 that does not rotate fails.
 
-CURRENT_RESULT
+In ``make dwa_current`` on commit ce9911e (``build/dwa_current``) the DWA drew a mean of
+59.97 uA (72 uW), with sel0 high 0.500 of the time as in the model. The transient took 31 minutes
+of one core. The check at the end of that run stopped on the second listing of the measures,
+which ngspice prints as failed, and was fixed to take the printed numbers. It was then run again
+on the same log.
 
 A first try named the clock and reset nets of the netlist differently from the subcircuit's ports,
 so the registers never clocked and the pointer stayed at 0 (32.8 uA over 20 cycles, with sel0 high
