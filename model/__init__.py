@@ -1,0 +1,5 @@
+"""Behavioural model of the Gazrel loop."""
+
+
+class ModelError(Exception):
+    """An input that the model cannot use."""
