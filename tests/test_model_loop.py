@@ -16,8 +16,8 @@ def dithered_tone(runs, seed=5):
     return loop.tone()[None, :] + loop.thermal(1e-12, runs, loop.COUNT + loop.WARMUP, seed)
 
 
-@pytest.mark.xfail(reason="the ideal loop gives 63.47 dB at bin 256, not the architecture's 61.8 dB; "
-                          "amplitudes within 0.1% of -3 dBFS give 62.1 to 66.2 dB", strict=False)
+@pytest.mark.xfail(reason="the ideal loop gives 63.47 dB at bin 256, not the architecture's 61.8 dB, "
+                          "and linear theory gives 64.1 dB", strict=False)
 def test_ideal_sqnr_matches_architecture():
     sqnr = loop.sndr_db(loop.run(loop.tone(), loop.NOMINAL_THRESHOLDS, *IDEAL))[0]
     print(f"ideal SQNR {sqnr:.2f} dB")
@@ -27,8 +27,9 @@ def test_ideal_sqnr_matches_architecture():
 def test_ideal_sqnr_matches_linear_theory():
     # Delta^2/12 white, NTF (1 - z^-1)^2: 0.01/12 * pi^4/5 / 16^5 in band against 0.04 V^2
     theory = 10 * np.log10(0.04 / (0.01 / 12 * np.pi ** 4 / 5 / 16 ** 5))
-    sqnr = np.median(loop.sndr_db(loop.run(dithered_tone(5), loop.NOMINAL_THRESHOLDS, *IDEAL)))
-    print(f"dithered ideal SQNR {sqnr:.2f} dB, theory {theory:.2f} dB")
+    runs = loop.sndr_db(loop.run(dithered_tone(5), loop.NOMINAL_THRESHOLDS, *IDEAL))
+    sqnr = np.median(runs)
+    print(f"dithered ideal SQNR {np.round(runs, 2)} dB, median {sqnr:.2f} dB, theory {theory:.2f} dB")
     assert sqnr == pytest.approx(theory, abs=1.5)
 
 
