@@ -3,7 +3,7 @@ import time
 
 import numpy as np
 
-from model import blocks, closed_form, loop
+from model import ModelError, blocks, closed_form, loop
 from model.loop import A1, C2, FULL_SCALE_POWER, WARMUP
 from model.settling import integration_error
 
@@ -84,6 +84,8 @@ def figures(path, report=print, offset_runs=True):
 
 def mean_code(path, vin, report=print):
     """Mean DAC level at a DC input, the record of the mod_dc bench."""
+    if not np.isfinite(vin):
+        raise ModelError(f"--vin {vin} is not a finite voltage")
     figures = blocks.read(path)
     first, second = integrators(figures)
     sets = np.array([figures.thresholds_low, figures.thresholds_high])

@@ -70,6 +70,8 @@ def test_command_line_fails_with_message(tmp_path, capsys):
     assert "missing block-figures file" in capsys.readouterr().err
     assert main(["mean_code", str(CASES / "blocks_garbled_value.txt"), "--vin", "0"]) == 1
     assert "ota1_slew_v_per_us" in capsys.readouterr().err
+    assert main(["mean_code", str(TT), "--vin", "nan"]) == 1
+    assert "not a finite voltage" in capsys.readouterr().err
 
 
 def test_mean_code_prints_both_sets(capsys):

@@ -54,7 +54,8 @@ input gain of each integrator with a = Cs/Ci::
 
 A is interpolated in dB from the block file at the integrator's present output y[n]. Beyond the
 swept outputs the gain is held at its end value, which is why the file must cover the swing of the
-ideal loop (0.33 V on y1 and 0.43 V on y2) to within the margins above. At a DC input of 0.1234 V
+ideal loop (0.33 V on y1 and 0.43 V on y2) to within the margins above. ``mean_code`` runs the same loop without thermal noise, because the transistor benches it is
+compared with have silent devices in transient. At a DC input of 0.1234 V
 and 4096 cycles the mean code is 0.123413 V with A = 1e6 in both integrators and 0.111157 V with
 A = 10 (``test_dc_mean_code_with_finite_gain``).
 
@@ -221,7 +222,8 @@ The table is from ``python3 -m model settling_fit`` on commit 3ad6e6b.
 ``gap_db = 15.4``, so the specification's 3 dB is missed at two points of the nine, both at
 20 V/us. The closed form follows the Gaussian column to within 0.5 dB at eight points and 2.4 dB at
 the ninth, so the fit and the convolutions hold. The loop's own V_S is not the Gaussian of eq. (5)
-but is bounded near 0.22 V (four times half a quantizer step plus the tone's 28 mV), and where
+but is bounded (its peak is 0.21 V to 0.25 V over the sweep, near four half steps of the quantizer
+plus the tone's 28 mV), and where
 V_L falls to a third of sigma the error exp(V/V_L) is set by the tails that the Gaussian has and
 the loop has not. Both misses stay in the tests as expected failures with this reason. Weighting
 the fit with the loop's own histogram of V_S in place of eq. (5) was not tried.
