@@ -116,18 +116,22 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - The time-domain settling noise included the tone's own linear error.
      - minor
      - Tone bins are excluded from the time-domain figure.
-     - pending (``settling_fit``)
+     - ``settling_fit`` (``python3 -m model settling_fit``), which excludes them; its gap still
+       misses 3 dB at two of nine points, pending
    * - 16
      - The reset test could pass having examined nothing.
      - minor
      - A locked row requires at least 100 examined output bits.
-     - pending (``dwa_reset``)
+     - ``dwa_reset`` (330 bits checked on the RTL and on the synthesized netlist, none unknown, in
+       ``signoff sim`` on ffbc8c5)
    * - 17
      - Hold timing of the pointer register needs the comparator's shortest delay.
      - minor
      - The comparator delay is at least 0.15 ns at ff_cold, the input minimum of the timing
        constraints.
-     - pending (``dwa_flow``); comparator delay in its note
+     - ``dwa_flow`` takes 0.13 ns, the comparator's shortest delay at ff_cold, as its input minimum
+       and holds with 0.21 ns of slack at the fast corner (``signoff sim`` on ffbc8c5); the
+       comparator's own 0.15 ns target stays open as ``comparator_hold_delay``
    * - 18
      - DC inputs of 0 and +-200 mV put y2 exactly on thresholds in a noise-free run.
      - minor

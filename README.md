@@ -30,7 +30,8 @@ Verilator.
 Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted.
 "CI" is the `signoff run` of `.ci/run` on a clean clone of commit 830d59a (51.4 minutes of wall
 time and 229 CPU-minutes on 8 cores, the whole `.ci/run` counted); `doc/signoff_runs.rst` lists
-every figure of that run at every corner. The model is not built yet.
+every figure of that run at every corner. `doc/datasheet.rst` is the user guide, with a results
+table written by `doc/make_datasheet.py`. The model and the DWA benches landed after that run.
 
 | figure | tt | worst corner | limit |
 |---|---|---|---|
@@ -45,8 +46,13 @@ every figure of that run at every corner. The model is not built yet.
 | overload recovery, OTA2 margins, clock rows | met | met | |
 
 Every transistor row of `signoff/gazrel.toml` holds at the four corners in that run, and
-`signoff/int1.toml` passes. The model, the DWA benches and the datasheet are not built yet, and
-the whole-modulator benches still simulate the schematic of integrator 1. `signoff/pending`
+`signoff/int1.toml` passes (`signoff run --release signoff/int1.toml` also passes on fdcf08e). The
+DWA benches, each run alone with `signoff sim`, give no mismatch in 4164 compared cycles, no unknown
+output among 330 checked bits after reset, and a routed block with 3.0 ns of setup slack, 0.21 ns
+of hold slack and no DRC violation (`doc/notes/dwa.rst`). The behavioural model is in `model/`
+(`doc/notes/model.rst`), but the bench that feeds it simulated block figures is not finished, and
+its `settling_fit` misses 3 dB. The whole-modulator benches still simulate the schematic of
+integrator 1. `signoff/pending`
 lists every open item with its reason.
 
 ## Using it
@@ -110,9 +116,13 @@ instead of the DAC-gate replica, and `clock_gap` must catch it.
 `tests/faults/int1_unit_gap.patch` packs the capacitor units of integrator 1 too close, and DRC
 must catch it.
 
-The DWA core is simulated as zero-delay RTL with explicit path delays in its bridges (see
-`spice/dwa_cosim.sp`), so it draws no supply current in `mod_dc`. Its stdcell netlist, the
-self-checking bench, the reset test and the flow are not built yet and stand on the pending list.
+The DWA core is simulated as zero-delay RTL with the routed netlist's slow-corner path delays in
+its bridges (see `spice/dwa_cosim.sp`), so it draws no supply current in `mod_dc`. Its routed
+netlist draws 0.060 mA at tt at transistor level (`make dwa_current`), so the whole supply current
+is about 1.01 mA. `dwa_tb` (self-checking testbench), `dwa_reset` (Icarus reset test, RTL and gate
+netlist) and `dwa_flow` (the kit's stock OpenROAD flow, slow and fast corners with a 5% derate) are
+command benches of `signoff/gazrel.toml`, and `tests/faults/dwa_wrap8.patch`, a pointer that wraps
+modulo 8, must be caught by `dwa_tb`.
 
 ## Files
 
@@ -120,7 +130,10 @@ self-checking bench, the reset test and the flow are not built yet and stand on 
 |---|---|
 | `spice/` | one subcircuit a block, and the top `gazrel.sp` |
 | `layout/int1.tcl` | Magic script that draws integrator 1, `layout/int1_png.py` for its picture, and `layout/merge_fingers.py`, which merges the parallel fingers of its extracted netlist |
-| `rtl/dwa.sv` | DWA logic |
+| `rtl/dwa.sv` | DWA logic, with its testbench `rtl/dwa_tb.sv` and reset test `rtl/dwa_reset_tb.sv` |
+| `flow/dwa/` | OpenROAD flow script and constraints of the DWA |
+| `model/` | behavioural model of the loop (`python3 -m model figures BLOCKS`, `mean_code`, `settling_fit`) |
+| `doc/datasheet.rst` | datasheet, with `doc/make_datasheet.py` (results table) and `doc/make_plots.py` (plots in `doc/plots/`) |
 | `spice/dwa_cosim.v`, `spice/dwa_cosim.sp` | d_cosim wrapper and its bridges |
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/` | code, spectrum and start-up measurements of the bench records |
