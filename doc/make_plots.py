@@ -5,7 +5,6 @@ Usage: python3 doc/make_plots.py GAZREL_RUN INT1_RUN "RUN DESCRIPTION" [OUT_FOLD
 GAZREL_RUN and INT1_RUN are the spec folders of signoff runs of signoff/gazrel.toml and
 signoff/int1.toml (build/signoff/NAME/spec after `make test`).
 """
-import csv
 import os
 import sys
 
@@ -20,7 +19,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure import MeasureError, codes, record  # noqa: E402
 from measure.post import OSR, SINE_SAMPLES, read_codes  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 RATE = 64e6
 FULL_SCALE_POWER = 0.08
 
@@ -70,32 +68,6 @@ def transistor_spectrum(run, source, folder):
     save(fig, folder, "spectrum_tt.png")
 
 
-def read_values(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: values missing")
-    with open(path, newline="") as handle:
-        return list(csv.DictReader(handle))
-
-
-def corner_sndr(run, source, folder):
-    """Model SNDR at each corner, with the transistor figure at tt."""
-    values = read_values(os.path.join(run, "values.csv"))
-    model = {row["where"].split()[0]: float(row["value"]) for row in values if row["row"] == "sndr"}
-    transistor = [float(row["value"]) for row in values if row["row"] == "tran_sndr"]
-    missing = [corner for corner in CORNERS if corner not in model]
-    if missing or not transistor:
-        raise MeasureError(f"{run}: no model SNDR at {', '.join(missing) or '-'} or no tran_sndr")
-    fig, axis = figure("SNDR at each corner, -3 dBFS tone at 500 kHz",
-                       f"model (bars) from the model bench, transistors (dot) from mod_sine; {source}")
-    axis.bar(CORNERS, [model[corner] for corner in CORNERS], color="#6688bb", label="model")
-    axis.plot(["tt"], transistor[:1], "o", color="#cc4422", label="transistors, 1024 samples")
-    axis.axhline(58, color="#aa3333", linewidth=0.8, linestyle="--", label="58 dB")
-    axis.set_ylim(50, 66)
-    axis.set_ylabel("SNDR (dB)")
-    axis.legend(fontsize=7, loc="lower right")
-    save(fig, folder, "sndr_corners.png")
-
-
 def loop_gain(run, source, folder):
     """OTA1 loop gain and phase in both phases at tt."""
     fig, axis = figure("OTA1 loop gain in integrator 1 at tt (Tian's method)",
@@ -143,7 +115,6 @@ def main(arguments):
     os.makedirs(folder, exist_ok=True)
     try:
         transistor_spectrum(gazrel_run, source, folder)
-        corner_sndr(gazrel_run, source, folder)
         loop_gain(gazrel_run, source, folder)
         step_settling(gazrel_run, int1_run, source, folder)
     except MeasureError as error:

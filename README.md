@@ -49,7 +49,7 @@ Every transistor row of `signoff/gazrel.toml` holds at the four corners in that 
 `signoff/int1.toml` passes (`signoff run --release signoff/int1.toml` also passes on fdcf08e). The
 DWA benches, each run alone with `signoff sim`, give no mismatch in 4164 compared cycles, no unknown
 output among 330 checked bits after reset, and a routed block with 3.0 ns of setup slack, 0.21 ns
-of hold slack and no DRC violation (`doc/notes/dwa.rst`). The behavioural model is in `model/`
+of hold slack and no DRC violation (`signoff sim` of each bench on ffbc8c5, `doc/notes/dwa.rst`). The behavioural model is in `model/`
 (`doc/notes/model.rst`), but the bench that feeds it simulated block figures is not finished, and
 its `settling_fit` misses 3 dB. The whole-modulator benches still simulate the schematic of
 integrator 1. `signoff/pending`
@@ -118,7 +118,7 @@ must catch it.
 
 The DWA core is simulated as zero-delay RTL with the routed netlist's slow-corner path delays in
 its bridges (see `spice/dwa_cosim.sp`), so it draws no supply current in `mod_dc`. Its routed
-netlist draws 0.060 mA at tt at transistor level (`make dwa_current`), so the whole supply current
+netlist draws 0.060 mA at tt at transistor level (`make dwa_current` on ce9911e), so the whole supply current
 is about 1.01 mA. `dwa_tb` (self-checking testbench), `dwa_reset` (Icarus reset test, RTL and gate
 netlist) and `dwa_flow` (the kit's stock OpenROAD flow, slow and fast corners with a 5% derate) are
 command benches of `signoff/gazrel.toml`, and `tests/faults/dwa_wrap8.patch`, a pointer that wraps
