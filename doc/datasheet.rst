@@ -106,9 +106,8 @@ input has overloaded the loop (a code stuck at 0 or 7), assert ``rst_n`` for one
 it.
 
 ``dout`` changes after ``clk`` falls, once the comparators have decided and the DWA has registered
-their count. In the CI run on 830d59a it changed 2.7 ns after the fall at ss_hot, and the routed
-DWA delays that replaced the estimated ones since add about 0.3 ns (``doc/notes/dwa.rst``). Sample
-it on the rising edge of ``clk``.
+their count (2.7 ns after the fall at ss_hot in the CI run on 830d59a). Sample it on the rising
+edge of ``clk``.
 
 Results
 -------

@@ -113,8 +113,10 @@ area, 29% of the core. The flow took 93.5 s of wall time and 122 s of user CPU t
 Cosim delays
 ------------
 
-The bridges of ``spice/dwa_cosim.sp`` now carry the routed slow-corner delays of that run, with the
-derate. The input gate stands for the clock tree (0.260 ns) and the thermo input buffer
+The routed slow-corner delays of that run, with the derate, are below. They were put into the
+bridges of ``spice/dwa_cosim.sp`` and then taken out again, because the whole modulator lost its
+feedback with them in the CI run on 47fc330 (``doc/notes/dwa_cosim_delays.rst``). The bridges
+carry the hand figures. The input gate stands for the clock tree (0.260 ns) and the thermo input buffer
 (0.264 ns), and the core for the register and output buffer of dout.
 
 ========================  ===========  =========
@@ -134,8 +136,8 @@ routed 1.897 ns. Both stay inside the 7.356 ns that the DAC gating leaves.
 
 With these delays, ``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0 --out
 build/dwa_try/dc`` gave a mean code error of 0.293% FS and a supply current of 0.950 mA. The CI
-run on 830d59a, with the hand figures, gave 0.10% FS and 0.95 mA. Both are far inside the 2% FS
-limit, and one input point does not tell whether the change comes from the delays. The run took
+run on 830d59a, with the hand figures, gave 0.10% FS and 0.95 mA. The CI run on 47fc330 then
+showed that the routed delays break the loop at other inputs and corners. The run took
 6.5 minutes.
 
 Supply current

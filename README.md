@@ -116,8 +116,9 @@ instead of the DAC-gate replica, and `clock_gap` must catch it.
 `tests/faults/int1_unit_gap.patch` packs the capacitor units of integrator 1 too close, and DRC
 must catch it.
 
-The DWA core is simulated as zero-delay RTL with the routed netlist's slow-corner path delays in
-its bridges (see `spice/dwa_cosim.sp`), so it draws no supply current in `mod_dc`. Its routed
+The DWA core is simulated as zero-delay RTL with estimated path delays in its bridges (see
+`spice/dwa_cosim.sp`). The routed netlist's slow-corner delays made the loop lose its feedback in
+the CI run on 47fc330, so they are not used yet (`doc/notes/dwa_cosim_delays.rst`). The RTL draws no supply current in `mod_dc`. Its routed
 netlist draws 0.060 mA at tt at transistor level (`make dwa_current` on ce9911e), so the whole supply current
 is about 1.01 mA. `dwa_tb` (self-checking testbench), `dwa_reset` (Icarus reset test, RTL and gate
 netlist) and `dwa_flow` (the kit's stock OpenROAD flow, slow and fast corners with a 5% derate) are
