@@ -54,25 +54,4 @@ openroad -no_init -no_splash -exit "$work/sta.tcl" > "$work/sta.log" 2>&1 \
 grep -E "^slack |^Design area|^ *(Total|Inverter|Buffer|Sequential|Multi-Input|Timing Repair|Fill|Tap)" "$work/sta.log"
 
 # print the figures
-python3 - "$work/sta.log" "$logs/5_2_route.json" <<'PY'
-import json, re, sys
-
-text = open(sys.argv[1]).read()
-rows = re.findall(r"^slack (\w+) setup (\S+) hold (\S+)$", text, re.M)
-if sorted(corner for corner, _, _ in rows) != ["fast", "slow"]:
-    sys.exit("error: the timing log has no slack of both corners")
-setup = min(float(value) for _, value, _ in rows)
-hold = min(float(value) for _, _, value in rows)
-
-# check that the thermometer-to-sel path ends at the falling edge
-paths = [path for path in text.split("Startpoint: ")[1:] if path.startswith("thermo[")]
-if not paths or not re.search(r"7\.656\s+clock clk_cmp \(fall edge\)", paths[0]):
-    sys.exit("error: the thermometer-to-sel path is not judged at the 7.656 ns falling edge")
-
-metrics = json.load(open(sys.argv[2]))
-if "detailedroute__route__drc_errors" not in metrics:
-    sys.exit("error: the detailed route wrote no DRC count")
-print(f"setup_slack_ns = {setup:.3f}")
-print(f"hold_slack_ns = {hold:.3f}")
-print(f"drc_violations = {int(metrics['detailedroute__route__drc_errors'])}")
-PY
+cd "$root" && python3 -m measure.dwa_flow "$work/sta.log" "$logs/5_2_route.json"
