@@ -11,6 +11,42 @@ below), at 4 us to 7 us per device and iteration.
 
 The sections up to "After the corner repairs" record the work on the 481-device netlist.
 
+CPU of each bench in CI
+-----------------------
+
+The table gives the CPU time (user plus system) of every ngspice run of a whole ``.ci/run``,
+summed for each bench. The run is a fresh clone of bd51352 (the sources before the model bench,
+the new flash and mod_dc's block runs) with an empty HOME, pinned to 5 of the 8 cores while other
+simulations used the other 3, timed with ``/usr/bin/time`` around ``.ci/run`` and around every
+ngspice run. It took 248.4 CPU-minutes (14858 s user, 45 s system) and 69.1 minutes of wall time,
+with SIGNOFF OPEN on ``signoff/gazrel.toml`` and SIGNOFF PASS on ``signoff/int1.toml``. The same
+sources took 219 CPU-minutes and 51.9 minutes on 8 quiet cores, so the load here costs about 13%.
+Each mod_dc run took 415 s to 510 s here, against 290 s to 380 s on quiet cores.
+
+=======================================  ====  ======  =======  ======  =======  =======
+bench                                    runs  tt      ss_cold  ss_hot  ff_cold  CPU min
+=======================================  ====  ======  =======  ======  =======  =======
+mod_dc, 3 inputs                         12    24.9    24.2     23.4    22.6     95.1
+mod_sine                                 1     49.0                              49.0
+mod_overload                             4     11.4    11.1     10.5    11.8     44.8
+startup, 2 starts                        4     4.3     4.1      4.2     4.5      17.1
+comp_offset, comp 4 and 7, 30 samples    60    11.4                              11.4
+int1_loop                                4     1.8     1.7      1.8     2.0      7.2
+int1_step                                4     1.2     1.2      1.0     1.1      4.5
+int2_loop                                4     1.2     1.2      1.0     1.2      4.5
+clkgen_timing, 3 duties                  12    0.3     0.2      0.3     0.2      1.0
+fault clkgen_no_replica (clock_gap)      12                                      1.0
+int1_step on the drawn block (int1)      4     2.2     2.1      2.1     2.0      8.5
+all ngspice runs                                                                 244.1
+the rest of ``.ci/run``                                                          4.3
+=======================================  ====  ======  =======  ======  =======  =======
+
+The rest is the package installation, the Python environment, the DWA library and its Icarus
+benches, the routed DWA flow, the unit tests, and DRC, LVS and extraction of integrator 1. The
+four whole-modulator benches take 206 of the 248 CPU-minutes, so only a cheaper cycle or fewer
+whole-modulator cycles can pay for what the model bench, mod_dc's block runs and a larger flash
+add.
+
 Solver settings of the modulator decks
 --------------------------------------
 
