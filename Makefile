@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # post steps of the benches run python3 from the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build typ corners crossings test pytest signoff tools clean layout
+.PHONY: all build typ corners crossings test pytest signoff tools clean layout model
 
 all: build
 
@@ -58,6 +58,14 @@ crossings: build
 	python3 doc/make_runs.py --title "Crossing figures" build/crossings/*/spec/values.csv \
 	  "$(RUN)" > doc/crossings.rst || exit 1; \
 	test -z "$$failed" || { echo "crossings: a run gave no figure in$$failed" >&2; exit 1; }
+
+# model bench at one corner, for example make model CORNER=ss_hot
+CORNER ?= tt
+model: build
+	rm -rf build/model/$(CORNER)
+	$(SIGNOFF) sim signoff/gazrel.toml model --corner $(CORNER) --out build/model/$(CORNER) > build/model_$(CORNER).log 2>&1 \
+	  || { tail -20 build/model_$(CORNER).log >&2; exit 1; }
+	@grep -E "^(sndr_db|settling_dbfs|thermal_dbfs) = |^note: " build/model/$(CORNER)/spec/model/$(CORNER)/command.log
 
 # draw integrator 1 with the kit's device generators; make layout also signs it off alone
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -12,8 +12,8 @@ SCALARS = (
     "ota2_slew_v_per_us", "ota2_ugf_mhz", "int2_ron_cs_ns", "int2_sample_tau_ns",
     "thermal_v2",
 )
-LISTS = ("ota1_gain_y1_v", "ota1_gain_db", "ota2_gain_y2_v", "ota2_gain_db",
-         "thresholds_low_mv", "thresholds_high_mv")
+THRESHOLD_SETS = ("thresholds_low_mv", "thresholds_mid_mv", "thresholds_high_mv")
+LISTS = ("ota1_gain_y1_v", "ota1_gain_db", "ota2_gain_y2_v", "ota2_gain_db") + THRESHOLD_SETS
 KEYS = SCALARS + LISTS
 
 # The sweep must reach the output swing of the ideal loop (0.33 V on y1, 0.43 V on y2) less a
@@ -41,8 +41,9 @@ class Stage:
 class Blocks:
     stage1: Stage
     stage2: Stage
-    thresholds_low: np.ndarray    # V
-    thresholds_high: np.ndarray   # V
+    thresholds_low: np.ndarray    # V, y2 common mode at vcm - 10 mV
+    thresholds_mid: np.ndarray    # V, at vcm
+    thresholds_high: np.ndarray   # V, at vcm + 10 mV
     thermal_v2: float
     source: str
 
@@ -102,7 +103,7 @@ def check(values, source):
         if outputs[0] > -span or outputs[-1] < span:
             raise ModelError(f"{source}: key {y_name} must cover -{span} to {span} V")
 
-    for name in ("thresholds_low_mv", "thresholds_high_mv"):
+    for name in THRESHOLD_SETS:
         if len(values[name]) != 7:
             raise ModelError(f"{source}: key {name} takes 7 values, not {len(values[name])}")
         if any(b <= a for a, b in zip(values[name], values[name][1:])):
@@ -118,6 +119,24 @@ def stage(values, ota, integrator, output):
         gain_y=np.array(values[f"ota{ota}_gain_{output}_v"]),
         gain_db=np.array(values[f"ota{ota}_gain_db"]),
     )
+
+
+def write(path, values, comments=()):
+    """Write a block-figures file from a dict of numbers and number lists, in the order of KEYS."""
+    lines = [f"# {comment}" for comment in comments]
+    if comments:
+        lines.append("")
+    for name in KEYS:
+        if name not in values:
+            raise ModelError(f"{path}: no value for key {name}")
+        value = np.atleast_1d(np.asarray(values[name], dtype=float))
+        if not np.all(np.isfinite(value)):
+            raise ModelError(f"{path}: key {name} has a non-finite value")
+        lines.append(f"{name} = {' '.join(f'{number:.6g}' for number in value)}")
+    unknown = sorted(set(values) - set(KEYS))
+    if unknown:
+        raise ModelError(f"{path}: unknown key {', '.join(unknown)}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read(path):
@@ -136,6 +155,7 @@ def read(path):
         stage1=stage(values, 1, 1, "y1"),
         stage2=stage(values, 2, 2, "y2"),
         thresholds_low=np.array(values["thresholds_low_mv"]) * 1e-3,
+        thresholds_mid=np.array(values["thresholds_mid_mv"]) * 1e-3,
         thresholds_high=np.array(values["thresholds_high_mv"]) * 1e-3,
         thermal_v2=values["thermal_v2"][0],
         source=source,

@@ -128,10 +128,10 @@ def run(inputs, thresholds, first, second, elements=ELEMENTS, window=WINDOW, rec
     return output
 
 
-def tone(count=COUNT, warmup=WARMUP, amplitude=AMPLITUDE, tone_bin=TONE_BIN):
-    """Coherent -3 dBFS tone, phase zero at the first recorded sample."""
+def tone(count=COUNT, warmup=WARMUP, amplitude=AMPLITUDE, tone_bin=TONE_BIN, phase=0.0):
+    """Coherent -3 dBFS tone with the given phase at the first recorded sample."""
     index = np.arange(-warmup, count)
-    return amplitude * np.sin(2.0 * np.pi * tone_bin * index / count)
+    return amplitude * np.sin(2.0 * np.pi * tone_bin * index / count + phase)
 
 
 def thermal(thermal_v2, runs, length, seed):
@@ -149,11 +149,12 @@ def sndr_db(levels, warmup=WARMUP):
         raise ModelError(f"spectrum: {error}") from None
 
 
-def worse(first, second):
-    """Return the lower SNDR and which of the two it is (0 or 1)."""
-    if not (np.isfinite(first) and np.isfinite(second)):
-        raise ModelError(f"SNDR not finite: {first}, {second}")
-    return (first, 0) if first <= second else (second, 1)
+def worse(*values):
+    """Return the lowest SNDR and which of the values it is."""
+    if not all(np.isfinite(value) for value in values):
+        raise ModelError(f"SNDR not finite: {', '.join(str(value) for value in values)}")
+    index = int(np.argmin(values))
+    return values[index], index
 
 
 def inband_power(sequence, exclude=(), band_bins=BAND_BINS):

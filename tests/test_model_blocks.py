@@ -91,20 +91,23 @@ def test_figures_prints_every_figure(capsys):
     output = capsys.readouterr().out
     figures = printed(output)
     assert set(figures) == {"sndr_db", "settling_dbfs", "thermal_dbfs", "sndr_thresholds_low_db",
-                            "sndr_thresholds_high_db", "sndr_nominal_thresholds_db",
-                            "sndr_offset15_p10_db", "sndr_offset_measured_p10_db"}
+                            "sndr_thresholds_mid_db", "sndr_thresholds_high_db", "sndr_nominal_thresholds_db",
+                            "sndr_offset15_p10_db", "sndr_offset_measured_p10_db",
+                            "band_sndr_p10_db", "band_sndr_p90_db", "band_hd3_p10_dbc",
+                            "band_hd3_p90_dbc", "band_outer_share_p10", "band_outer_share_p90"}
     assert figures["thermal_dbfs"] == pytest.approx(-73.0, abs=0.05)
     assert "estimate from .noise" in output
     assert figures["sndr_offset15_p10_db"] < figures["sndr_db"]
 
 
-@pytest.mark.parametrize("shifted", ["thresholds_low_mv", "thresholds_high_mv"])
+@pytest.mark.parametrize("shifted", ["thresholds_low_mv", "thresholds_mid_mv", "thresholds_high_mv"])
 def test_figures_gate_the_worse_set(tmp_path, capsys, shifted):
     from model import commands
     path = edited(tmp_path, f"{shifted} = -305 -203 -101 0 101 203 305",
                   f"{shifted} = -355 -253 -151 0 151 253 355")
-    commands.figures(path, offset_runs=False)
+    commands.figures(path, offset_runs=False, band_runs=False)
     figures = printed(capsys.readouterr().out)
-    other = ({"thresholds_low_mv", "thresholds_high_mv"} - {shifted}).pop()
+    others = {"thresholds_low_mv", "thresholds_mid_mv", "thresholds_high_mv"} - {shifted}
     assert figures["sndr_db"] == figures[f"sndr_{shifted[:-3]}_db"]
-    assert figures[f"sndr_{other[:-3]}_db"] > figures["sndr_db"] + 2
+    for other in others:
+        assert figures[f"sndr_{other[:-3]}_db"] > figures["sndr_db"] + 2

@@ -36,6 +36,8 @@ def test_ideal_sqnr_matches_linear_theory():
 def test_worse_picks_lower_in_both_orders():
     assert loop.worse(60.0, 62.0) == (60.0, 0)
     assert loop.worse(62.0, 60.0) == (60.0, 1)
+    assert loop.worse(62.0, 61.0, 60.0) == (60.0, 2)
+    assert loop.worse(60.0, 61.0, 62.0) == (60.0, 0)
     with pytest.raises(ModelError):
         loop.worse(float("nan"), 60.0)
 
