@@ -1,8 +1,8 @@
 Gazrel model_int1: OTA1's slew rate and loop unity gain, and the switch time constants of integrator 1
 
 .param tper = 15.625n
-.param ncyc = 14
-.param nstep = 7
+.param ncyc = 11
+.param nstep = 5
 .csparam tper = {tper}
 .csparam nstep = {nstep}
 .csparam tstop = {ncyc*tper}
@@ -14,10 +14,10 @@ Gazrel model_int1: OTA1's slew rate and loop unity gain, and the switch time con
 * test sequence, one DAC code k and input u per cycle
 * Codes change in the middle of phase 1 and inputs in the middle of the phase 2 before, as in
 * int1_step.
-*   cycles 0 to 6     k = 4, u = +50 mV     rest at y1 = 0
-*   cycle 7           k = 0, u = +0.3 V     u - v = +0.65 V, y1 up by 0.325 V
-*   cycle 8           k = 7, u = -0.3 V     u - v = -0.65 V, y1 back to 0
-*   cycles 9 to 13    k = 4, u = +50 mV     rest, settled values from the last cycle
+*   cycles 0 to 4     k = 4, u = +50 mV     rest at y1 = 0
+*   cycle 5           k = 0, u = +0.3 V     u - v = +0.65 V, y1 up by 0.325 V
+*   cycle 6           k = 7, u = -0.3 V     u - v = -0.65 V, y1 back to 0
+*   cycles 7 to 10    k = 4, u = +50 mV     rest, settled values from the last cycle
 vsel03 sel03_s 0 pwl(0 {vdd} {(nstep+0.25)*tper} {vdd} {(nstep+0.25)*tper+100p} 0 {(nstep+1.25)*tper} 0 {(nstep+1.25)*tper+100p} {vdd})
 vsel46 sel46_s 0 pwl(0 0 {(nstep+1.25)*tper} 0 {(nstep+1.25)*tper+100p} {vdd} {(nstep+2.25)*tper} {vdd} {(nstep+2.25)*tper+100p} 0)
 rsel0 sel03_s sel0 1k
@@ -77,6 +77,7 @@ save @n.xi.xts_n.nsg13_lv_nmos[gds] @n.xi.xrpn6.nsg13_lv_pmos[gds] @n.xi.xrnn0.n
 tran 100p $&tstop 0 250p
 let y1d = v(y1p) - v(y1n)
 let y1c = (v(y1p) + v(y1n))/2
+let rate = deriv(y1d)
 rusage time
 
 * unit capacitance from the ramp current
@@ -89,7 +90,9 @@ if cunit < 10f or cunit > 200f
   quit 1
 end
 
-* slew rate from the 10% to 50% crossings of both steps
+* slew rate, the steepest slope of each large step after the output turns
+* The charge that the bottom plates move first kicks the output against the step through Ci
+* (by about 0.28 V in integrator 1 at tt), so the slope is taken from the turn of that kick on.
 let nstep1 = nstep + 1
 let slew_rise = -1
 let slew_fall = -1
@@ -111,28 +114,30 @@ foreach cyc $&nstep $&nstep1
     echo "error: step of cycle $cyc not found"
     quit 1
   end
-  let level10 = ya + 0.1*(yb - ya)
-  let level50 = ya + 0.5*(yb - ya)
-  let t10 = -1
-  let t50 = -1
+  let tlimit = tr + 1n
+  let tturn = -1
   if yb > ya
-    meas tran t10 when y1d=$&level10 rise=1 td=$&tr
-    meas tran t50 when y1d=$&level50 rise=1 td=$&tr
+    meas tran tturn min_at y1d from=$&tr to=$&tlimit
   else
-    meas tran t10 when y1d=$&level10 fall=1 td=$&tr
-    meas tran t50 when y1d=$&level50 fall=1 td=$&tr
+    meas tran tturn max_at y1d from=$&tr to=$&tlimit
   end
-  if t10 < 0 or t50 <= t10
-    echo "error: crossings of the step of cycle $cyc not found"
+  if tturn < 0
+    echo "error: turn of the step of cycle $cyc not found"
     quit 1
   end
-  let slew = 0.4*abs(yb - ya)/(t50 - t10)/1e6
+  let slope = -1
+  if yb > ya
+    meas tran slope max rate from=$&tturn to=$&tf_b
+  else
+    meas tran slope min rate from=$&tturn to=$&tf_b
+  end
+  let slew = abs(slope)/1e6
   if yb > ya
     let slew_rise = slew
   else
     let slew_fall = slew
   end
-  echo "step of cycle $cyc: y1 from $&ya to $&yb V, 10% to 50% in $&t10 to $&t50 s, $&slew V/us"
+  echo "step of cycle $cyc: y1 from $&ya to $&yb V, turns at $&tturn s, $&slew V/us"
 end
 
 * switch conductances 200 ps before the last p1e and p2e fall, at rest

@@ -44,6 +44,8 @@ xclock clk rstb p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp vdd 0 clkgen
 *   cycle 9           k = 6     y1 - v = -0.2 V, y2 down by 0.4 V
 *   cycle 10          k = 3     y1 - v = +0.1 V, y2 back to 0
 *   cycles 11 to 13   k = 4     rest, held in phase 2 at the end
+* The output common mode of integrator 2 needs about 12 cycles from reset to come within a few
+* millivolts of vcm, so the sequence is not shorter.
 vsel01 sel01_s 0 {vdd}
 vsel2 sel2_s 0 pwl(0 {vdd} {(nstep+1.25)*tper} {vdd} {(nstep+1.25)*tper+100p} 0 {(nstep+2.25)*tper} 0 {(nstep+2.25)*tper+100p} {vdd})
 vsel3 sel3_s 0 pwl(0 {vdd} {(nstep+1.25)*tper} {vdd} {(nstep+1.25)*tper+100p} 0 {(nstep+2.25)*tper} 0 {(nstep+2.25)*tper+100p} {vdd} {(nstep+3.25)*tper} {vdd} {(nstep+3.25)*tper+100p} 0 {(nstep+4.25)*tper} 0 {(nstep+4.25)*tper+100p} {vdd})
@@ -112,6 +114,7 @@ save @n.xint2.xtn_s.nsg13_lv_nmos[gds] @n.xint2.xdpn6.nsg13_lv_pmos[gds] @n.xint
 tran 50p $&tstop 0 250p
 let y2d = v(y2p) - v(y2n)
 let y2c = (v(y2p) + v(y2n))/2
+let rate = deriv(y2d)
 rusage time
 
 * half-unit capacitance from the ramp current
@@ -124,7 +127,9 @@ if chalf < 5f or chalf > 100f
   quit 1
 end
 
-* slew rate from the 10% to 50% crossings of the two large steps
+* slew rate, the steepest slope of each large step after the output turns
+* The charge that the bottom plates move first kicks the output against the step through Ci, so
+* the slope is taken from the turn of that kick on.
 let slew_rise = -1
 let slew_fall = -1
 let first = nstep + 1
@@ -147,28 +152,30 @@ foreach cyc $&first $&last
     echo "error: step of cycle $cyc not found"
     quit 1
   end
-  let level10 = ya + 0.1*(yb - ya)
-  let level50 = ya + 0.5*(yb - ya)
-  let t10 = -1
-  let t50 = -1
+  let tlimit = tr + 1n
+  let tturn = -1
   if yb > ya
-    meas tran t10 when y2d=$&level10 rise=1 td=$&tr
-    meas tran t50 when y2d=$&level50 rise=1 td=$&tr
+    meas tran tturn min_at y2d from=$&tr to=$&tlimit
   else
-    meas tran t10 when y2d=$&level10 fall=1 td=$&tr
-    meas tran t50 when y2d=$&level50 fall=1 td=$&tr
+    meas tran tturn max_at y2d from=$&tr to=$&tlimit
   end
-  if t10 < 0 or t50 <= t10
-    echo "error: crossings of the step of cycle $cyc not found"
+  if tturn < 0
+    echo "error: turn of the step of cycle $cyc not found"
     quit 1
   end
-  let slew = 0.4*abs(yb - ya)/(t50 - t10)/1e6
+  let slope = -1
+  if yb > ya
+    meas tran slope max rate from=$&tturn to=$&tf_b
+  else
+    meas tran slope min rate from=$&tturn to=$&tf_b
+  end
+  let slew = abs(slope)/1e6
   if yb > ya
     let slew_rise = slew
   else
     let slew_fall = slew
   end
-  echo "step of cycle $cyc: y2 from $&ya to $&yb V, 10% to 50% in $&t10 to $&t50 s, $&slew V/us"
+  echo "step of cycle $cyc: y2 from $&ya to $&yb V, turns at $&tturn s, $&slew V/us"
 end
 if slew_rise < 0 or slew_fall < 0
   echo "error: the steps did not rise and fall"
