@@ -6,15 +6,18 @@ import time
 
 import numpy as np
 
-from measure import MeasureError, ngspice
+from measure import MeasureError, gain, ngspice
 from model import ModelError, blocks, commands
 
 OSR = 16
 LEVELS = {"low": -10.0, "mid": 0.0, "high": 10.0}    # y2 common mode against vcm, mV
 COMMON_MODE_TOLERANCE_MV = 2.0
 COMPARATORS = range(1, 8)
-GAIN_DECKS = ("benches/gain_y1.sp", "benches/gain_y2.sp")
-GAIN_KEYS = ("ota1_gain_y1_v", "ota1_gain_db", "ota2_gain_y2_v", "ota2_gain_db")
+# Each gain curve: its deck, the record it writes and its two keys in the block file.
+GAINS = {
+    "y1": ("benches/gain_y1.sp", "gain_y1.dat", "ota1_gain_y1_v", "ota1_gain_db"),
+    "y2": ("benches/gain_y2.sp", "gain_y2.dat", "ota2_gain_y2_v", "ota2_gain_db"),
+}
 
 INT1_FIGURES = ("ota1_slew_v_per_us", "ota1_ugf_mhz", "int1_ron_cs_ns", "int1_sample_tau_ns")
 INT2_FIGURES = ("ota2_slew_v_per_us", "ota2_ugf_mhz", "int2_ron_cs_ns", "int2_sample_tau_ns")
@@ -103,19 +106,21 @@ def check_common_modes(figures, vcm):
                                    f"{comparator} at level {level}, not {target:.2f} mV")
 
 
-def simulated_gains():
-    """Gain curves from the decks of the mod_dc bench, once they are on this branch."""
-    missing = [deck for deck in GAIN_DECKS if not (ngspice.ROOT / deck).is_file()]
-    if missing:
-        raise MeasureError(f"no gain deck {', '.join(missing)}; set MODEL_GAINS to a block file "
-                           f"to run with typed-in gains")
-    raise MeasureError("the gain decks are on this branch but their figures are not read yet")
+def gain_curve(output, folder, typed_file=None):
+    """Gain curve of one OTA from its deck, or typed in from a block file while the deck is missing.
 
-
-def typed_gains(path):
-    """Gain curves of a block-figures file, for runs before the gain decks land."""
-    values = blocks.parse(pathlib.Path(path).read_text(), str(path))
-    return {key: values[key] for key in GAIN_KEYS}
+    Returns the block-file entries and how the curve was obtained.
+    """
+    deck, record, y_key, db_key = GAINS[output]
+    if (ngspice.ROOT / deck).is_file():
+        ngspice.simulate(f"gain_{output}", deck, minutes=5, need=["points"])
+        midpoints, gain_db = gain.measure(folder / record, blocks.GAIN_SPAN[y_key], f"A({output})")
+        return {y_key: list(midpoints), db_key: list(gain_db)}, f"simulated by {deck}"
+    if not typed_file:
+        raise MeasureError(f"no gain deck {deck}; set MODEL_GAINS to a block file to run with "
+                           f"typed-in gains")
+    values = blocks.parse(pathlib.Path(typed_file).read_text(), str(typed_file))
+    return {y_key: values[y_key], db_key: values[db_key]}, f"typed in from {typed_file}, not simulated"
 
 
 def block_values(int1, int2, noise, flash, gains):
@@ -150,20 +155,20 @@ def run(report=print):
     trips, taps = trip_sets(flash)
 
     # take the gain curves
-    gains_file = os.environ.get("MODEL_GAINS")
-    if gains_file:
-        report(f"model_bench: note: gain curves typed in from {gains_file}, not simulated")
-        gains = typed_gains(gains_file)
-    else:
-        gains = simulated_gains()
+    gains = {}
+    sources = []
+    for output in GAINS:
+        curve, source = gain_curve(output, folder, os.environ.get("MODEL_GAINS"))
+        gains.update(curve)
+        sources.append(f"A({output}) {source}")
+        report(f"model_bench: note: A({output}) {source}")
 
     # write the block figures and run the model
     path = folder / "blocks.txt"
     comments = [f"Block figures of corner {corner}, written by measure/model_bench.py from "
                 f"model_int1, model_int2, model_noise and the model_flash runs.",
                 "thermal_v2 is an estimate from .noise."]
-    if gains_file:
-        comments.append(f"Gain curves typed in from {gains_file}, not simulated.")
+    comments += [f"{source}." for source in sources]
     blocks.write(path, block_values(int1, int2, noise, flash, gains), comments)
     report(f"model_bench: {path}")
     commands.figures(path, report)
