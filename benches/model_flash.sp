@@ -96,7 +96,7 @@ cq7 q7 0 1f
 .control
 set num_threads=1
 let half = vhigh/2
-let tstop = tedge + 1.1n
+let tstop = tedge + 0.8n
 let tap_time = tedge - 50p
 
 * write the operating point at each comparator's nominal threshold, common mode at vcm
@@ -111,8 +111,10 @@ if comp < 0.5
   quit 0
 end
 
-* Each run stops 1.1 ns after the clock edge, when every latch has decided, with steps of at
-* most 50 ps. The regeneration sets its own shorter steps. Seven bisection steps over +-40 mV
+* Each run stops 0.8 ns after the clock edge. In the runs checked at tt the output latch crossed
+* half the supply 0.25 ns to 0.4 ns after the edge, and a run whose latch has not settled within
+* a quarter of the supply of either rail fails. Steps are at most 50 ps, and the regeneration sets
+* its own shorter steps. Seven bisection steps over +-40 mV
 * leave a bracket of 0.625 mV. A trip point outside the window moves the window by 80 mV, at most
 * twice, so that an error beyond 40 mV is measured rather than clipped.
 set own = "$&comp"
@@ -163,6 +165,10 @@ foreach index 1 2 3
       let start_q = v(q$own)[0]
       let end_qb = v(qb$own)[length(v(qb$own)) - 1]
       echo "comparator $own, $level common mode, step $&step: y2 at $&middle V, q from $&start_q to $&decision V, qb at $&end_qb V"
+      if abs(decision - half) < 0.25*vhigh
+        echo "error: comparator $own undecided 0.8 ns after the clock edge"
+        quit 1
+      end
       if decision > half
         let above = middle
         let high_seen = 1
