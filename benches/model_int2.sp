@@ -13,7 +13,8 @@ Gazrel model_int2: OTA2's slew rate and loop unity gain, and the switch time con
 vdd_src vdd 0 {vdd}
 vdd_int2 vdd_i2 0 {vdd}
 
-* references through 10 ohm and 1 nH
+* references through 10 ohm and 1 nH, decoupled as at the top level
+* Without the decoupling the bond wires ring after every DAC edge, which doubled the time points.
 vrefp_src rp_s 0 {vrefp}
 rrefp rp_s rp_l 10
 lrefp rp_l vrefp 1n
@@ -23,6 +24,18 @@ lrefn rn_l vrefn 1n
 vcm_src cm_s 0 {vcm}
 rcm cm_s cm_l 10
 lcm cm_l vcm 1n
+xdec_vrefp0 vrefp 0 cap_cmim w=58u l=58u
+xdec_vrefp1 vrefp 0 cap_cmim w=58u l=58u
+xdec_vrefp2 vrefp 0 cap_cmim w=58u l=58u
+xdec_vrefp3 vrefp 0 cap_cmim w=58u l=58u
+xdec_vrefn0 vrefn 0 cap_cmim w=58u l=58u
+xdec_vrefn1 vrefn 0 cap_cmim w=58u l=58u
+xdec_vrefn2 vrefn 0 cap_cmim w=58u l=58u
+xdec_vrefn3 vrefn 0 cap_cmim w=58u l=58u
+xdec_vcm0 vcm 0 cap_cmim w=58u l=58u
+xdec_vcm1 vcm 0 cap_cmim w=58u l=58u
+xdec_vcm2 vcm 0 cap_cmim w=58u l=58u
+xdec_vcm3 vcm 0 cap_cmim w=58u l=58u
 
 * bias block, with the OTA1 line terminated
 ibias_src vdd ibias {ibias}
