@@ -1,5 +1,4 @@
 """Model bench"""
-import os
 import pathlib
 import sys
 import time
@@ -106,21 +105,12 @@ def check_common_modes(figures, vcm):
                                    f"{comparator} at level {level}, not {target:.2f} mV")
 
 
-def gain_curve(output, folder, typed_file=None):
-    """Gain curve of one OTA from its deck, or typed in from a block file while the deck is missing.
-
-    Returns the block-file entries and how the curve was obtained.
-    """
+def gain_curve(output, folder):
+    """Gain curve of one OTA from its DC sweep, as block-file entries."""
     deck, record, y_key, db_key = GAINS[output]
-    if (ngspice.ROOT / deck).is_file():
-        ngspice.simulate(f"gain_{output}", deck, minutes=5, need=["points"])
-        midpoints, gain_db = gain.measure(folder / record, blocks.GAIN_SPAN[y_key], f"A({output})")
-        return {y_key: list(midpoints), db_key: list(gain_db)}, f"simulated by {deck}"
-    if not typed_file:
-        raise MeasureError(f"no gain deck {deck}; set MODEL_GAINS to a block file to run with "
-                           f"typed-in gains")
-    values = blocks.parse(pathlib.Path(typed_file).read_text(), str(typed_file))
-    return {y_key: values[y_key], db_key: values[db_key]}, f"typed in from {typed_file}, not simulated"
+    ngspice.simulate(f"gain_{output}", deck, minutes=5, need=["points"])
+    midpoints, gain_db = gain.measure(folder / record, blocks.GAIN_SPAN[y_key], f"A({output})")
+    return {y_key: list(midpoints), db_key: list(gain_db)}
 
 
 def block_values(int1, int2, noise, flash, gains):
@@ -154,21 +144,16 @@ def run(report=print):
     check_common_modes(flash, vcm)
     trips, taps = trip_sets(flash)
 
-    # take the gain curves
+    # sweep the gain curves
     gains = {}
-    sources = []
     for output in GAINS:
-        curve, source = gain_curve(output, folder, os.environ.get("MODEL_GAINS"))
-        gains.update(curve)
-        sources.append(f"A({output}) {source}")
-        report(f"model_bench: note: A({output}) {source}")
+        gains.update(gain_curve(output, folder))
 
     # write the block figures and run the model
     path = folder / "blocks.txt"
     comments = [f"Block figures of corner {corner}, written by measure/model_bench.py from "
-                f"model_int1, model_int2, model_noise and the model_flash runs.",
+                f"model_int1, model_int2, model_noise, the model_flash runs, gain_y1 and gain_y2.",
                 "thermal_v2 is an estimate from .noise."]
-    comments += [f"{source}." for source in sources]
     blocks.write(path, block_values(int1, int2, noise, flash, gains), comments)
     report(f"model_bench: {path}")
     commands.figures(path, report)

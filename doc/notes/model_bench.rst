@@ -1,0 +1,122 @@
+Model bench
+===========
+
+The model bench simulates the blocks of the modulator at one corner, writes their figures to a
+block-figures file and runs the behavioural model on it. It is the command bench ``model`` in
+``signoff/gazrel.toml`` (``python3 -m measure.model_bench``), and it feeds the rows ``sndr``,
+``sndr_stretch``, ``thermal_noise`` and ``threshold_error``. You run it at one corner with
+``make model CORNER=ss_hot``, which prints ``sndr_db``, ``settling_dbfs`` and ``thermal_dbfs``, or
+with ``signoff sim signoff/gazrel.toml model --corner tt --out build/s/model_tt``.
+
+Each block run is a plain body deck in ``benches/``, composed with the corner's header and cells
+by ``measure/ngspice.py`` and run in the corner's folder, where the bench also writes
+``blocks.txt``. The bench exits with 1 when a run fails, when a figure is missing, or when a held
+point or a common mode is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - deck
+     - block figures
+   * - integrator 1
+     - ``model_int1.sp``
+     - ``ota1_slew_v_per_us``, ``ota1_ugf_mhz``, ``int1_ron_cs_ns``, ``int1_sample_tau_ns``
+   * - kT/C estimate
+     - ``model_noise.sp``
+     - ``thermal_v2``
+   * - integrator 2
+     - ``model_int2.sp``
+     - ``ota2_slew_v_per_us``, ``ota2_ugf_mhz``, ``int2_ron_cs_ns``, ``int2_sample_tau_ns``
+   * - flash, one operating-point run and one run a comparator
+     - ``model_flash.sp``
+     - ``thresholds_low_mv``, ``thresholds_mid_mv``, ``thresholds_high_mv``
+   * - A(y1), A(y2)
+     - ``gain_y1.sp``, ``gain_y2.sp`` of the mod_dc bench, read by ``measure/gain.py``
+     - ``ota1_gain_y1_v``, ``ota1_gain_db``, ``ota2_gain_y2_v``, ``ota2_gain_db``
+
+The gain decks and their reader come from the mod_dc bench's branch unchanged. Until they were
+merged, the bench took the gain curves from a typed-in block file, and the runs of that time are
+marked below.
+
+Integrators
+-----------
+
+``model_int1.sp`` includes ``benches/int1_fixture.inc``, the fragment that int1_loop also holds
+(supply, bias, references, input network, clock, DAC drivers, integrator 1 and integrator 2 in
+reset as its load). After two cycles of reset the sequence rests at y1 = 0 (k = 4, u = +50 mV),
+then drives u - v = +0.65 V in cycle 5 and -0.65 V in cycle 6, and rests again until cycle 10.
+``model_int2.sp`` drives integrator 2 as int2_loop does, with y1 at +50 mV through 250 ohm a side,
+and steps y2 by -0.2 V, +0.4 V, -0.4 V and +0.2 V in cycles 7 to 10, then rests until cycle 13.
+Integrator 2's output common mode needs about 12 cycles from reset, so its sequence is the
+longer.
+
+The slew rate is the steepest slope of y1 (or y2) in each large step, taken from the turn of the
+output on, and the lower of the rising and the falling step. At the start of phase 2 the bottom
+plates move their charge through Ci before the OTA responds, and the output first kicks against
+the step (by 0.28 V in integrator 1 at tt) before it slews. A 10% to 50% crossing time caught that
+kick and gave 78 V/us for OTA1 at tt, which the first version of the deck reported.
+
+The loop unity-gain frequency is taken by Tian's method in the held phase 2, as in int1_loop and
+int2_loop, with the same probes. Both decks run a transient to steady state, hold the summing
+nodes and the CMFB line through 1 GH bench inductors with the DC servos of the loop benches, and
+fail when the held output common mode is more than 10 mV from vcm or a summing node more than
+10 mV from its settled value or from vcmi.
+
+The switch time constants come from the channel conductance (``gds``) of the switch devices 200 ps
+before the last p1e and p2e fall, at rest. The integration phase counts the top-plate switch on
+all seven units and one unit's reference switch on its own unit, with the worse of the vrefp and
+vrefn switch and the worse side. The sampling phase counts the top-plate switch to vcmi and one
+boosted input switch. The unit capacitance is measured at the corner from a 1 V/us ramp on one
+unit. Note that ``gds`` is read by device name, which a drawn netlist renames.
+
+Thermal noise estimate
+----------------------
+
+ngspice has no periodic noise analysis, so ``thermal_v2`` is an estimate. ``model_noise.sp``
+holds integrator 1 in phase 1 and in phase 2 at the settled values that ``model_int1`` printed
+(the boosted gates are held too in phase 1), and runs ``.noise`` on the voltage across the
+sampling capacitors (the mean of the seven bottom plates less the top plate, P side less N side),
+integrated from 1 kHz to 100 GHz. Each phase leaves that noise sampled on Cs1 once a cycle, white
+over the Nyquist band after sampling, so 1/OSR of it falls in the band, and a voltage across Cs1
+adds to u directly::
+
+    thermal_v2 = (noise_phase1 + noise_phase2) / 16
+
+The phase 1 figure includes the 250 ohm source, and the phase 2 figure OTA1's noise. Integrator 2
+and the references are left out. At tt the phase 1 noise, 1.59e-8 V^2, is 2kT/Cs1 for
+Cs1 = 525 fF. The deck runs on the sparse solver (``.option sparse``), because KLU breaks
+``.noise``.
+
+Flash thresholds
+----------------
+
+``model_flash.sp`` drives the flash with OTA2 in hold through Ci2 alone, as comp_offset does,
+without mismatch. Bench servos behind 1 GH set y2 and its common mode. The trip point of each
+comparator is bisected in 7 steps over +-40 mV around its nominal tap, at y2 common modes of
+vcm - 10 mV, vcm and vcm + 10 mV (``low``, ``mid`` and ``high``). Each step is a transient that
+stops 0.8 ns after the comparator clock edge with steps of at most 50 ps. A trip point outside the
+window moves the window by 80 mV, up to twice, so that an error beyond 40 mV is measured and not
+clipped. The bench checks that each run held y2's common mode within 2 mV of its level.
+
+The three sets of trip points go to the block file, and ``threshold_error`` is the largest
+distance of any trip point from its actual tap difference over the three.
+
+Each comparator runs in its own ngspice process from an operating point that a first run writes
+at its nominal tap (``wrnodev``, turned into ``.nodeset`` lines). From a cold start every
+operating point took dynamic gmin stepping, about 400 Newton iterations against 170 for the
+transient after it, and the 147 runs took 98 CPU-seconds in one process. With the nodesets an
+operating point takes 4 to 10 iterations.
+
+Model figures
+-------------
+
+``python3 -m model figures`` now runs the three simulated threshold sets and the nominal one, and
+gates ``sndr_db`` on the worst of the three (``sndr_thresholds_low_db``, ``_mid_db``, ``_high_db``
+are printed beside it). Beside the figures that ``figures`` already printed, the model runs
+mod_sine's own record (1024 samples, tone bin 7, 16 cycles after reset, with the tone's phase at
+the first strobe) on the gated set, without thermal noise, for 20 fixed seeds of 1e-12 V^2 dither,
+and prints the 10th and 90th percentiles of the SNDR (``band_sndr_p10_db``, ``band_sndr_p90_db``),
+of the third harmonic (``band_hd3_p10_dbc``, ``band_hd3_p90_dbc``) and of the share of codes 0 and
+7 (``band_outer_share_p10``, ``band_outer_share_p90``). The bench also prints
+``threshold_error``, the block figures and both noise powers.
