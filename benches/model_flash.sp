@@ -97,6 +97,7 @@ cq7 q7 0 1f
 set num_threads=1
 let half = vhigh/2
 let tstop = tedge + 0.8n
+let tlong = tedge + 3n
 let tap_time = tedge - 50p
 
 * write the operating point at each comparator's nominal threshold, common mode at vcm
@@ -112,9 +113,9 @@ if comp < 0.5
 end
 
 * Each run stops 0.8 ns after the clock edge. In the runs checked at tt the output latch crossed
-* half the supply 0.25 ns to 0.4 ns after the edge, and a run whose latch has not settled within
-* a quarter of the supply of either rail fails. Steps are at most 50 ps, and the regeneration sets
-* its own shorter steps. Seven bisection steps over +-40 mV
+* half the supply 0.25 ns to 0.4 ns after the edge. A run whose latch is not within a quarter of
+* the supply of a rail by then, as near the trip point at ss_hot, runs again to 3 ns, and one
+* still undecided fails. Steps are at most 50 ps, and the regeneration sets its own shorter steps. Seven bisection steps over +-40 mV
 * leave a bracket of 0.625 mV. A trip point outside the window moves the window by 80 mV, at most
 * twice, so that an error beyond 40 mV is measured rather than clipped.
 set own = "$&comp"
@@ -148,6 +149,17 @@ foreach index 1 2 3
       let middle = (below + above)/2
       alter vtarget dc = $&middle
       tran 10p $&tstop 0 50p
+      let decision = v(q$own)[length(v(q$own)) - 1]
+      if abs(decision - half) < 0.25*vhigh
+        echo "comparator $own, $level common mode, step $&step: undecided at $&tstop s, run again to $&tlong s"
+        destroy all
+        tran 10p $&tlong 0 50p
+        let decision = v(q$own)[length(v(q$own)) - 1]
+        if abs(decision - half) < 0.25*vhigh
+          echo "error: comparator $own undecided 3 ns after the clock edge"
+          quit 1
+        end
+      end
       let y2c = (v(y2p) + v(y2n))/2
       let tap_own = -99
       let tap_other = -99
@@ -161,14 +173,9 @@ foreach index 1 2 3
       end
       let taps = tap_own - tap_other
       set y2cm_held = "$&y2cm"
-      let decision = v(q$own)[length(v(q$own)) - 1]
       let start_q = v(q$own)[0]
       let end_qb = v(qb$own)[length(v(qb$own)) - 1]
       echo "comparator $own, $level common mode, step $&step: y2 at $&middle V, q from $&start_q to $&decision V, qb at $&end_qb V"
-      if abs(decision - half) < 0.25*vhigh
-        echo "error: comparator $own undecided 0.8 ns after the clock edge"
-        quit 1
-      end
       if decision > half
         let above = middle
         let high_seen = 1

@@ -120,3 +120,40 @@ and prints the 10th and 90th percentiles of the SNDR (``band_sndr_p10_db``, ``ba
 of the third harmonic (``band_hd3_p10_dbc``, ``band_hd3_p90_dbc``) and of the share of codes 0 and
 7 (``band_outer_share_p10``, ``band_outer_share_p90``). The bench also prints
 ``threshold_error``, the block figures and both noise powers.
+
+Integrator 1 fixture
+--------------------
+
+``benches/int1_fixture.inc`` was cut from int1_loop, which now includes it, and ``gain_y1.sp``
+includes it as well. On commit 12b0fda and after the move (commit 5eb1705),
+``signoff sim signoff/gazrel.toml int1_loop --corner tt`` gave pm_deg 87.573 and 87.572,
+hold_pm_deg 72.892 and 72.901, ugf_mhz 351.86 in both and cm_err_mv 6.698 and 6.629, in 123 and
+136 CPU-seconds. The order of elements and nodes changed and nothing else, so the differences
+are the scatter of reltol 1e-4. The int1_loop note gives every figure.
+
+Failures
+--------
+
+Slew rate from crossing times
+  The first deck took the slew rate from the 10% and 50% crossings of the step and gave
+  78 V/us for OTA1 at tt. The 10% crossing fell on the feedforward kick at the start of phase 2,
+  not on the ramp. A dump of y1 showed the kick to -0.28 V, a ramp near 330 V/us and a 36%
+  overshoot. The decks now take the steepest slope after the turn.
+
+Common-mode levels not applied
+  ``if $level eq low`` in the flash deck compared the word with a vector named ``low`` where
+  one existed and was false otherwise, so the low and mid runs both ran at vcm. The bench's check
+  of y2's common mode caught it. The deck now loops over numbers and names the level from them.
+
+Body-deck defaults over the bench's parameters
+  ``measure/ngspice.py`` writes the bench's ``.param`` lines ahead of the body deck, and a
+  ``.param`` of the same name in the body wins. The noise deck first held its defaults in place
+  of the settled values. It now has no defaults, so a missing value is an ngspice error.
+
+.noise
+  ``onoise_total`` is an rms voltage and is squared, and ``noise`` aborts unless its input
+  source has an AC value.
+
+Outer threshold beyond the window
+  At vcm - 10 mV comparator 1 (and 7) trips 46.8 mV beyond its tap at tt, outside the +-40 mV
+  window, and the first flash deck failed the corner. The window now moves, as described above.
