@@ -1,4 +1,5 @@
 """Model bench"""
+import os
 import pathlib
 import sys
 import time
@@ -26,6 +27,19 @@ SETTLED = ("settled2_sump", "settled2_sumn", "settled2_cmfb", "settled2_y1d", "s
 NOISE_FIGURES = ("noise_phase1", "noise_phase2")
 
 
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def simulate(name, body, params=None, minutes=10, need=(), report=print):
+    """One block run through the runner, with the CPU time that its ngspice took."""
+    start = children_cpu()
+    figures = ngspice.simulate(name, body, params, minutes, need)
+    report(f"model_bench: {name} took {children_cpu() - start:.1f} CPU-seconds")
+    return figures
+
+
 def flash_names(kind, comparators=COMPARATORS):
     return [f"{kind}_{level}{comparator}" for level in LEVELS for comparator in comparators]
 
@@ -49,8 +63,8 @@ def simulate_flash(folder):
     """Trip points of the seven comparators, one run each from its own operating point."""
     include = folder / "model_flash_nodeset.inc"
     include.write_text("* no nodesets in the run that writes them\n")
-    ngspice.simulate("model_flash_nodes", "benches/model_flash.sp", {"comp": 0}, minutes=5,
-                     need=[f"nodes_written{comparator}" for comparator in COMPARATORS])
+    simulate("model_flash_nodes", "benches/model_flash.sp", {"comp": 0}, minutes=5,
+             need=[f"nodes_written{comparator}" for comparator in COMPARATORS])
     figures = {}
     for comparator in COMPARATORS:
         written = folder / f"model_flash_nodes{comparator}"
@@ -58,8 +72,8 @@ def simulate_flash(folder):
             raise MeasureError(f"{written}: operating point of comparator {comparator} not written")
         include.write_text(nodesets(written.read_text(), written))
         need = sum((flash_names(kind, [comparator]) for kind in ("trip", "taps", "y2cm")), [])
-        figures.update(ngspice.simulate(f"model_flash{comparator}", "benches/model_flash.sp",
-                                        {"comp": comparator}, minutes=5, need=need))
+        figures.update(simulate(f"model_flash{comparator}", "benches/model_flash.sp",
+                                {"comp": comparator}, minutes=5, need=need))
     return figures
 
 
@@ -108,7 +122,7 @@ def check_common_modes(figures, vcm):
 def gain_curve(output, folder):
     """Gain curve of one OTA from its DC sweep, as block-file entries."""
     deck, record, y_key, db_key = GAINS[output]
-    ngspice.simulate(f"gain_{output}", deck, minutes=5, need=["points"])
+    simulate(f"gain_{output}", deck, minutes=5, need=["points"])
     midpoints, gain_db = gain.measure(folder / record, blocks.GAIN_SPAN[y_key], f"A({output})")
     return {y_key: list(midpoints), db_key: list(gain_db)}
 
@@ -132,12 +146,12 @@ def run(report=print):
     vcm = float(ngspice.environment("SIGNOFF_VCM"))
 
     # simulate the integrators
-    int1 = ngspice.simulate("model_int1", "benches/model_int1.sp", minutes=10,
+    int1 = simulate("model_int1", "benches/model_int1.sp", minutes=10,
                             need=INT1_FIGURES + SETTLED)
     settled = {f"s{name[7]}_{name[9:]}": int1[name] for name in SETTLED}
-    noise = ngspice.simulate("model_noise", "benches/model_noise.sp", settled, minutes=5,
+    noise = simulate("model_noise", "benches/model_noise.sp", settled, minutes=5,
                              need=NOISE_FIGURES)
-    int2 = ngspice.simulate("model_int2", "benches/model_int2.sp", minutes=10, need=INT2_FIGURES)
+    int2 = simulate("model_int2", "benches/model_int2.sp", minutes=10, need=INT2_FIGURES)
 
     # bisect the trip points of the flash
     flash = simulate_flash(folder)
