@@ -12,47 +12,9 @@ Gazrel int1_loop: integrator 1 settled, then its loop gains by Tian's method
 * ss_cold after the clock generator change, while KLU finds every point at the four corners.
 .option num_threads=1 reltol=1e-4 chgtol=1e-14 klu
 
-* supply and bias
-vdd_src vdd 0 {vdd}
-ibias_src vdd ibias {ibias}
-xbias ibias ib1 ib2 vcmi vdd 0 bias
-
-* references through 10 ohm and 1 nH, decoupled as at the top level
-vrefp_src rp_s 0 {vrefp}
-rrefp rp_s rp_l 10
-lrefp rp_l vrefp 1n
-vrefn_src rn_s 0 {vrefn}
-rrefn rn_s rn_l 10
-lrefn rn_l vrefn 1n
-vcm_src cm_s 0 {vcm}
-rcm cm_s cm_l 10
-lcm cm_l vcm 1n
-xdec_vrefp0 vrefp 0 cap_cmim w=58u l=58u
-xdec_vrefp1 vrefp 0 cap_cmim w=58u l=58u
-xdec_vrefp2 vrefp 0 cap_cmim w=58u l=58u
-xdec_vrefp3 vrefp 0 cap_cmim w=58u l=58u
-xdec_vrefn0 vrefn 0 cap_cmim w=58u l=58u
-xdec_vrefn1 vrefn 0 cap_cmim w=58u l=58u
-xdec_vrefn2 vrefn 0 cap_cmim w=58u l=58u
-xdec_vrefn3 vrefn 0 cap_cmim w=58u l=58u
-xdec_vcm0 vcm 0 cap_cmim w=58u l=58u
-
-* input at +50 mV differential through 250 ohm and 5 pF a side
+* input at +50 mV differential
 vinp_src inp_s 0 {vcm+0.025}
 vinn_src inn_s 0 {vcm-0.025}
-rinp inp_s vinp 250
-rinn inn_s vinn 250
-cinp vinp 0 5p
-cinn vinn 0 5p
-
-* clock through 50 ohm with 100 ps edges, reset released after two cycles
-* Both DC values start the operating point in phase 1 and in reset, where every switched node
-* has a path to a source. They are changed for the held analyses.
-vclk_src clk_s 0 dc 0 pulse(0 {vdd} {tper/2} 100p 100p {tper/2-100p} {tper})
-rclk clk_s clk 50
-vrst_src rst_s 0 dc 0 pwl(0 0 {2*tper} 0 {2*tper+100p} {vdd})
-rrst rst_s rstb 50
-xclock clk rstb p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp vdd 0 clkgen
 
 * DAC at k = 4 (v = +50 mV), which balances the input
 vsel0 sel0 0 {vdd}
@@ -62,10 +24,9 @@ vsel3 sel3 0 {vdd}
 vsel4 sel4 0 0
 vsel5 sel5 0 0
 vsel6 sel6 0 0
-xdac sel0 sel1 sel2 sel3 sel4 sel5 sel6 p2 p2b selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 vdd 0 dacdrv
 
-* device under test, with the OTA outputs and the CMFB line brought out
-xi vinp vinn vrefp vrefn vcm vcmi ib1 y1p y1n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb rstb oa_p oa_n cm_fb cm_ota vdd 0 int1
+* supply, references, clock, DAC drivers, integrator 1 and integrator 2 in reset
+.include benches/int1_fixture.inc
 
 * Tian probes, a series source and a shunt current on the load side
 vtp oa_p y1p dc 0 ac 0
@@ -75,18 +36,12 @@ itn 0 y1n dc 0 ac 0
 vtc cm_fb cm_ota dc 0 ac 0
 itc 0 cm_ota dc 0 ac 0
 
-* integrator 2 held in reset, so that the fixed DAC code cannot rail OTA2
-* Its sampling capacitors still load y1 in phase 1 as in the modulator.
-xi2 y1p y1n vrefp vrefn vcm vcmi ib2 y2p y2n selp0 selp1 selp2 selp3 selp4 selp5 selp6 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 selpb6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 selnb6 p1 p1b p1e p1eb p2 p2b p2e p2eb 0 vdd 0 int2
-
-* start-up paths of the CMFB lines
-* The lines touch only capacitors and gates, so the operating point ties each to its OTA's
-* replica gate through 1 Mohm. OTA1's conductance decays within 1 ps of the transient (1 aF
-* in all) and is switched off by vst for the held analyses. OTA2's is a plain resistor,
-* because integrator 2 is in reset and its line would float in every held operating point.
+* start-up path of OTA1's CMFB line
+* The line touches only capacitors and gates, so the operating point ties it to OTA1's replica
+* gate through 1 Mohm. The conductance decays within 1 ps of the transient (1 aF in all) and is
+* switched off by vst for the held analyses.
 vst st 0 dc 1
 bst_cm cm_ota xi.vbcm i = {(v(cm_ota) - v(xi.vbcm))*v(st)*1u*exp(-time/1p)}
-rst_cm2 xi2.cmfb xi2.xcore.vbcm 1meg
 
 * holds of the capacitor-only nodes
 * A fixed hold leaves the held loops open at DC, where OTA1's gain turns a fraction of a millivolt

@@ -9,6 +9,29 @@ bench then sets the switches to the DC gate levels of one phase, holds the capac
 the values they had 200 ps before the last fall of p2e (or p1e), and runs four AC analyses for
 each phase. You run it with ``signoff sim signoff/gazrel.toml int1_loop --corner tt``.
 
+The supply, bias, references, input network, clock, DAC drivers, integrator 1 and integrator 2
+in reset come from ``benches/int1_fixture.inc``, which every bench that holds integrator 1 includes
+(the model bench too). The deck adds its input and DAC sources, the Tian probes, OTA1's CMFB
+start-up path and the holds.
+
+=============================  ===================================================================
+fixture node                   meaning
+=============================  ===================================================================
+inp_s, inn_s                   input source side of the 250 ohm and 5 pF network (deck drives)
+sel0 to sel6                   DAC selection into the drivers (deck drives)
+oa_p, oa_n                     OTA1 outputs, joined to y1p and y1n by the deck
+cm_fb, cm_ota                  CMFB line, from the CMFB and into OTA1, joined by the deck
+y1p, y1n, y2p, y2n             integrator outputs
+vclk_src, vrst_src             clock and reset sources (DC values start in phase 1 and in reset)
+=============================  ===================================================================
+
+Moving the deck onto the fixture changed only the order of elements and nodes. On commit 12b0fda
+and after the move, ``signoff sim signoff/gazrel.toml int1_loop --corner tt`` gave pm_deg 87.573
+and 87.572, hold_pm_deg 72.892 and 72.901, cm_pm_deg 89.042 and 89.041, cm_hold_pm_deg 103.50
+and 103.49, gain_db 64.841 in both, ugf_mhz 351.86 in both, cm_err_mv 6.698 and 6.629 and
+sum_err_mv 6.943 and 6.973. The differences are the scatter of reltol 1e-4 under a new matrix
+order. The runs took 123 and 136 CPU-seconds.
+
 Operating point
 ---------------
 
