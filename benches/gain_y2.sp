@@ -2,7 +2,7 @@ Gazrel gain_y2: OTA2 gain against y2 in integrator 2's integration-phase loop
 
 .param tper = 15.625n
 .param ncyc = 14
-.param step_y = 0.025
+.param step_y = 0.05
 .csparam tper = {tper}
 .csparam ncyc = {ncyc}
 .csparam tstop = {ncyc*tper}
@@ -150,7 +150,7 @@ if cm_err_mv > 10 or sum_err_mv > 10 or hold_shift_mv > 10
 end
 
 * sweep y2 through its servo and record the summing-node difference
-* The gain comes from differences of about 20 uV between neighbouring points, so the sweep
+* The gain comes from differences of about 40 uV between neighbouring points, so the sweep
 * runs at tight tolerances.
 option reltol=1e-5 vntol=1e-9
 dc vset_yd -0.45 0.45 $&step_y
