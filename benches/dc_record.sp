@@ -1,6 +1,5 @@
 * Gazrel DC run and record
 
-.param settle = 32
 .param averaged = 128
 .param tfirst = {tstart + tstrobe}
 .param tend = {tfirst + (settle + averaged)*tper}
@@ -45,5 +44,7 @@ let vin = 0*time + c_vin
 let tfirst = 0*time + c_tfirst
 let tper = 0*time + c_tper
 let vhigh = 0*time + c_vhigh
-wrdata codes.dat d0 d1 d2 vin tfirst tper vhigh
+let settle = 0*time + c_settle
+let averaged = 0*time + c_averaged
+wrdata codes.dat d0 d1 d2 vin tfirst tper vhigh settle averaged
 .endc

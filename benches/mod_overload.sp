@@ -10,6 +10,7 @@ Gazrel mod_overload: whole modulator at a DC input after overload at either end
 .param full = 0.4
 .param tneg = {trel + overload*tper}
 .param tstart = {trel + 2*overload*tper}
+.param settle = 32
 vinp_src inp_s 0 pwl(0 {vcm + full/2} {tneg} {vcm + full/2} {tneg + 100p} {vcm - full/2} {tstart} {vcm - full/2} {tstart + 100p} {vcm + vin/2})
 vinn_src inn_s 0 pwl(0 {vcm - full/2} {tneg} {vcm - full/2} {tneg + 100p} {vcm + full/2} {tstart} {vcm + full/2} {tstart + 100p} {vcm - vin/2})
 

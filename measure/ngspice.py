@@ -9,7 +9,8 @@ from measure import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|"
-                     r".*no such vector|.*could not find)", re.IGNORECASE)
+                     r".*no such vector|.*could not find|.*cannot open shared library|"
+                     r".*failed to load)", re.IGNORECASE)
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -29,6 +30,29 @@ def spiceinit(folder):
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def resolve(line, folder):
+    """Fill in $ROOT on a line, and in the file that an .include line names.
+
+    ngspice expands no $ROOT, and d_cosim hands its library path straight to dlopen, so a file
+    that names $ROOT is included as a copy in the run folder with the root filled in.
+    """
+    line = line.replace("$ROOT", str(ROOT))
+    fields = line.split()
+    if len(fields) != 2 or fields[0].lower() != ".include":
+        return line
+    source = pathlib.Path(fields[1])
+    if not source.is_absolute():
+        source = ROOT / source
+    if not source.is_file():
+        return line
+    text = source.read_text()
+    if "$ROOT" not in text:
+        return line
+    copy = pathlib.Path(folder) / source.name
+    copy.write_text(text.replace("$ROOT", str(ROOT)))
+    return f".include {copy}"
+
+
 def compose(name, body, params=None, folder=None):
     """Write deck NAME.sp in the run folder: the corner's header and cells, then the body deck.
 
@@ -46,7 +70,7 @@ def compose(name, body, params=None, folder=None):
             f".include {environment('SIGNOFF_NETLIST')}"]
     for key, value in (params or {}).items():
         text.append(f".param {key} = {value}")
-    text += [line for line in lines[1:] if line.strip().lower() != ".end"]
+    text += [resolve(line, folder) for line in lines[1:] if line.strip().lower() != ".end"]
     text.append(".end")
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")

@@ -12,8 +12,6 @@ import numpy as np
 from measure import MeasureError, codes, record, spectrum, startup
 
 OSR = 16
-SETTLE_CYCLES = 32
-AVERAGED_CYCLES = 128
 SINE_SAMPLES = 1024
 CM_WINDOW = 0.02
 
@@ -29,10 +27,25 @@ def read_codes(path, count):
     return data, codes.decode(bits)
 
 
+def cycle_count(data, name):
+    """A cycle count that the deck wrote into its record."""
+    count = record.constant(data, name)
+    if count < 1 or count != round(count):
+        raise MeasureError(f"column {name!r} holds {count}, not a cycle count")
+    return int(count)
+
+
+def dc_codes(path):
+    """The averaged codes of a DC record, after the settling cycles that the deck wrote."""
+    data = record.read(path)
+    settle = cycle_count(data, "settle")
+    averaged = cycle_count(data, "averaged")
+    _, code = read_codes(path, settle + averaged)
+    return code[settle:], record.constant(data, "vin"), settle
+
+
 def mod_dc(folder):
-    data, code = read_codes(os.path.join(folder, "codes.dat"), SETTLE_CYCLES + AVERAGED_CYCLES)
-    averaged = code[SETTLE_CYCLES:]
-    vin = record.constant(data, "vin")
+    averaged, vin, _ = dc_codes(os.path.join(folder, "codes.dat"))
     print(f"mean_code = {np.mean(averaged):.4f}")
     print(f"mean_err_pct = {codes.mean_error_pct(averaged, vin):.4f}")
 

@@ -13,6 +13,8 @@ def main(argv=None):
     mean = actions.add_parser("mean_code", help="mean DAC level at a DC input")
     mean.add_argument("blocks", help="block-figures file")
     mean.add_argument("--vin", type=float, required=True, help="differential DC input (V)")
+    mean.add_argument("--settle", type=int, default=commands.MEAN_SETTLE,
+                      help="cycles before the 128 averaged ones")
     actions.add_parser("settling_fit", help="closed form against the time-domain settling noise")
     arguments = parser.parse_args(argv)
 
@@ -20,7 +22,7 @@ def main(argv=None):
         if arguments.action == "figures":
             commands.figures(arguments.blocks)
         elif arguments.action == "mean_code":
-            commands.mean_code(arguments.blocks, arguments.vin)
+            commands.mean_code(arguments.blocks, arguments.vin, arguments.settle)
         else:
             commands.settling_fit()
     except ModelError as error:

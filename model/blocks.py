@@ -15,6 +15,7 @@ SCALARS = (
 LISTS = ("ota1_gain_y1_v", "ota1_gain_db", "ota2_gain_y2_v", "ota2_gain_db",
          "thresholds_low_mv", "thresholds_high_mv")
 KEYS = SCALARS + LISTS
+DC_KEYS = LISTS
 
 # The sweep must reach the output swing of the ideal loop (0.33 V on y1, 0.43 V on y2) less a
 # margin, because the gain is held at its end value beyond the sweep.
@@ -34,6 +35,8 @@ class Stage:
 
     @property
     def tau(self):
+        if self.ugf is None:
+            return None
         return 1.0 / (2.0 * math.pi * self.ugf) + self.ron_cs
 
 
@@ -47,7 +50,7 @@ class Blocks:
     source: str
 
 
-def parse(text, source):
+def parse(text, source, required=KEYS):
     """Return the raw values of a block file as a dict of float lists."""
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -73,7 +76,7 @@ def parse(text, source):
         if not all(math.isfinite(value) for value in numbers):
             raise ModelError(f"{source}:{number}: key {name} has a non-finite value")
         values[name] = numbers
-    missing = [name for name in KEYS if name not in values]
+    missing = [name for name in required if name not in values]
     if missing:
         raise ModelError(f"{source}: missing key {', '.join(missing)}")
     return values
@@ -81,12 +84,12 @@ def parse(text, source):
 
 def check(values, source):
     """Refuse values that are out of shape or out of sense."""
-    for name in SCALARS:
+    for name in (name for name in SCALARS if name in values):
         if len(values[name]) != 1:
             raise ModelError(f"{source}: key {name} takes one value, not {len(values[name])}")
         if values[name][0] <= 0 and name != "thermal_v2":
             raise ModelError(f"{source}: key {name} must be positive")
-    if values["thermal_v2"][0] < 0:
+    if values.get("thermal_v2", [0])[0] < 0:
         raise ModelError(f"{source}: key thermal_v2 must not be negative")
 
     for y_name, db_name in (("ota1_gain_y1_v", "ota1_gain_db"), ("ota2_gain_y2_v", "ota2_gain_db")):
@@ -109,19 +112,28 @@ def check(values, source):
             raise ModelError(f"{source}: key {name} is not ascending")
 
 
+def scalar(values, name, scale):
+    """A scalar in SI units, or None where a DC-only file leaves it out."""
+    return values[name][0] * scale if name in values else None
+
+
 def stage(values, ota, integrator, output):
     return Stage(
-        slew=values[f"ota{ota}_slew_v_per_us"][0] * 1e6,
-        ugf=values[f"ota{ota}_ugf_mhz"][0] * 1e6,
-        ron_cs=values[f"int{integrator}_ron_cs_ns"][0] * 1e-9,
-        sample_tau=values[f"int{integrator}_sample_tau_ns"][0] * 1e-9,
+        slew=scalar(values, f"ota{ota}_slew_v_per_us", 1e6),
+        ugf=scalar(values, f"ota{ota}_ugf_mhz", 1e6),
+        ron_cs=scalar(values, f"int{integrator}_ron_cs_ns", 1e-9),
+        sample_tau=scalar(values, f"int{integrator}_sample_tau_ns", 1e-9),
         gain_y=np.array(values[f"ota{ota}_gain_{output}_v"]),
         gain_db=np.array(values[f"ota{ota}_gain_db"]),
     )
 
 
-def read(path):
-    """Read and check a block-figures file."""
+def read(path, dc_only=False):
+    """Read and check a block-figures file.
+
+    With dc_only, only the gain curves and thresholds are read, which are all that a DC mean
+    code depends on, and the stages settle completely.
+    """
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -130,13 +142,15 @@ def read(path):
     except OSError as error:
         raise ModelError(f"{path}: cannot read: {error.strerror}") from None
     source = str(path)
-    values = parse(text, source)
+    values = parse(text, source, DC_KEYS if dc_only else KEYS)
+    if dc_only:
+        values = {name: values[name] for name in DC_KEYS}
     check(values, source)
     return Blocks(
         stage1=stage(values, 1, 1, "y1"),
         stage2=stage(values, 2, 2, "y2"),
         thresholds_low=np.array(values["thresholds_low_mv"]) * 1e-3,
         thresholds_high=np.array(values["thresholds_high_mv"]) * 1e-3,
-        thermal_v2=values["thermal_v2"][0],
+        thermal_v2=scalar(values, "thermal_v2", 1.0),
         source=source,
     )

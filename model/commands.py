@@ -14,6 +14,9 @@ SPEC_OFFSET_SIGMA = 0.015
 # gave 8.3 mV). Type the next figure in here when comp_offset runs again.
 MEASURED_OFFSET_SIGMA = 0.0149
 
+MEAN_SETTLE = 10
+MEAN_CYCLES = 128
+
 SWEEP_SLEW = (20e6, 60e6, 200e6)
 SWEEP_UGF = (30e6, 100e6, 300e6)
 SWEEP_RON_CS = 0.1e-9
@@ -82,15 +85,21 @@ def figures(path, report=print, offset_runs=True):
     report(f"model: {time.process_time() - start:.1f} CPU-seconds")
 
 
-def mean_code(path, vin, report=print):
-    """Mean DAC level at a DC input, the record of the mod_dc bench."""
+def mean_code(path, vin, settle=MEAN_SETTLE, report=print):
+    """Mean DAC level at a DC input, the record of the mod_dc bench.
+
+    Only the gain curves and thresholds are read, because a DC mean code needs no settling
+    figures.
+    """
     if not np.isfinite(vin):
         raise ModelError(f"--vin {vin} is not a finite voltage")
-    figures = blocks.read(path)
+    if settle < 0:
+        raise ModelError(f"--settle {settle} is not a cycle count")
+    figures = blocks.read(path, dc_only=True)
     first, second = integrators(figures)
     sets = np.array([figures.thresholds_low, figures.thresholds_high])
-    low, high = loop.mean_level(vin, sets, first, second)
-    report(f"model: {path}: 32 settling and 128 recorded cycles at {vin} V")
+    low, high = loop.mean_level(vin, sets, first, second, settle=settle, cycles=MEAN_CYCLES)
+    report(f"model: {path}: {settle} settling and {MEAN_CYCLES} recorded cycles at {vin} V")
     report(f"model_mean_v = {low:.6f}")
     report(f"model_mean_v_high = {high:.6f}")
 
