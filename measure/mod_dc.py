@@ -18,6 +18,12 @@ GAIN_RUNS = (("gain_y1", "ota1_gain_y1_v", "ota1_gain_db"),
              ("gain_y2", "ota2_gain_y2_v", "ota2_gain_db"))
 
 
+def children_seconds():
+    """CPU seconds of the finished child processes, user and system."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def gap_pct(model_level, transistor_level):
     """Distance between two mean levels as a share of the 0.8 V full scale, in percent."""
     if not (math.isfinite(model_level) and math.isfinite(transistor_level)):
@@ -94,8 +100,13 @@ def main():
     try:
         folder = ngspice.environment("SIGNOFF_DIR")
         vin = float(ngspice.environment("SIGNOFF_VIN"))
+        start = children_seconds()
         level, settle = modulator(folder, vin)
+        transient = children_seconds()
         curves = gains(folder)
+        sweeps = children_seconds()
+        print(f"mod_dc: {transient - start:.1f} CPU-seconds in the transient, "
+              f"{sweeps - transient:.1f} in the gain sweeps")
 
         # model at the same input
         path = os.path.join(folder, "blocks_dc.txt")

@@ -178,7 +178,8 @@ def test_worst_in_both_orders():
 
 # post step
 
-def code_record(path, code_values, vin, period=15.625e-9, first=10e-9, high=1.2):
+def code_record(path, code_values, vin, period=15.625e-9, first=10e-9, high=1.2, settle=32,
+                averaged=128):
     time, bits = [0.0], [[0.0], [0.0], [0.0]]
     for index, code in enumerate(code_values):
         start = first - period / 2 + index * period
@@ -187,10 +188,14 @@ def code_record(path, code_values, vin, period=15.625e-9, first=10e-9, high=1.2)
             for bit in range(3):
                 bits[bit].append(high * ((code >> bit) & 1))
     count = len(time)
-    write_record(path, {
+    columns = {
         "time": np.array(time), "d0": np.array(bits[0]), "d1": np.array(bits[1]),
         "d2": np.array(bits[2]), "vin": np.full(count, vin), "tfirst": np.full(count, first),
-        "tper": np.full(count, period), "vhigh": np.full(count, high)})
+        "tper": np.full(count, period), "vhigh": np.full(count, high)}
+    if settle is not None:
+        columns["settle"] = np.full(count, float(settle))
+        columns["averaged"] = np.full(count, float(averaged))
+    write_record(path, columns)
 
 
 def test_post_mod_dc_known_answer(tmp_path, monkeypatch, capsys):
