@@ -222,10 +222,14 @@ ss_hot     0      3.4844  3.5000  3.5000  3.4922  3.5000  3.5000
 ff_cold    0      3.5312  3.5312  3.5234  3.5234  3.5312  3.5156
 =========  =====  ======  ======  ======  ======  ======  ======
 
-The first eight to ten codes after reset swing between 0 and 7. Every shorter settling moves the window by whole cycles, so its mean differs from the present one
-by one or two codes (0.1% to 0.2% FS) at some corner and input, and none of them equals the
-present mean everywhere. mod_dc keeps 32 cycles. The count also sits in ``benches/dc_record.sp``
-and ``measure/post.py``, which would change together.
+The first eight to ten codes after reset swing between 0 and 7. Every shorter settling moves the window by whole cycles, so its mean differs from the 32-cycle one
+by one or two codes (0.1% to 0.2% FS) at some corner and input, and none of them equals it
+everywhere. That is a shift of the window, not a settling error, and it stays far inside the 2% FS
+of the row. mod_dc now settles for 10 cycles, the 7 that start-up takes at worst (startup bench,
+ss_cold) and 3 more, which pays for the gain sweeps that mod_dc runs beside its transient
+(``doc/notes/mod_dc.rst``). Each deck sets ``settle`` itself and ``benches/dc_record.sp`` writes
+it into the record, from which the measurement takes it, so mod_overload keeps its 32 cycles
+after the overload.
 
 Estimate of a whole sign-off run
 --------------------------------

@@ -137,7 +137,7 @@ modulo 8, must be caught by `dwa_tb`.
 | `doc/datasheet.rst` | datasheet, with `doc/make_datasheet.py` (results table) and `doc/make_plots.py` (plots in `doc/plots/`) |
 | `spice/dwa_cosim.v`, `spice/dwa_cosim.sp` | d_cosim wrapper and its bridges |
 | `benches/` | ngspice testbenches, one a figure group |
-| `measure/` | code, spectrum and start-up measurements of the bench records |
+| `measure/` | code, spectrum, start-up and OTA gain measurements of the bench records, the runner of the command benches, and the mod_dc command bench |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `mk/` | make fragments: the DWA library, and the configurations of `make typ`, `make corners` and `make crossings` |
 | `tests/` | unit tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
