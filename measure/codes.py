@@ -49,3 +49,10 @@ def levels(codes):
 def mean_error_pct(codes, vin):
     """Return |mean(v) - vin| as a share of full scale, in percent."""
     return abs(float(np.mean(levels(codes))) - vin) / FULL_SCALE * 100.0
+
+
+def shares(codes):
+    """Share of each code 0 to 7 in a record."""
+    codes = np.asarray(codes)
+    levels(codes)
+    return np.bincount(codes.astype(int), minlength=8) / codes.size

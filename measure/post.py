@@ -55,6 +55,11 @@ def mod_sine(folder):
     tone = int(round(record.constant(data, "tonebin")))
     sndr = spectrum.sndr_db(codes.levels(code), tone, SINE_SAMPLES // (2 * OSR))
     print(f"sndr_db = {sndr:.2f}")
+    print(f"hd3_dbc = {spectrum.harmonic_dbc(codes.levels(code), tone, 3):.2f}")
+    share = codes.shares(code)
+    print(f"outer_share = {share[0] + share[7]:.4f}")
+    for value, fraction in enumerate(share):
+        print(f"code_share_{value} = {fraction:.4f}")
 
 
 def startup_run(path):

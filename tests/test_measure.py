@@ -237,3 +237,39 @@ def test_post_startup_takes_worst_run(tmp_path, monkeypatch, capsys):
     assert "settle_cycles_high = 21" in printed
     assert "settle_cycles_low = 10" in printed
     assert "settle_cycles = 21" in printed
+
+
+def test_code_shares_known_answer():
+    share = codes.shares([0, 7, 7, 3, 3, 3, 3, 5])
+    assert share.tolist() == [0.125, 0, 0, 0.5, 0, 0.125, 0, 0.25]
+    with pytest.raises(MeasureError):
+        codes.shares([1, 8])
+    with pytest.raises(MeasureError):
+        codes.shares([])
+
+
+def sine_codes(amplitude, tone_bin, count=1024, third=0.0):
+    phase = 2 * np.pi * tone_bin * np.arange(count) / count
+    wave = amplitude * np.sin(phase) + third * np.sin(3 * phase)
+    dither = np.random.default_rng(0).uniform(-0.5, 0.5, count)
+    return np.clip(np.floor(wave / 0.1 + 3.5 + 0.5 + dither), 0, 7).astype(int)
+
+
+def test_post_mod_sine_prints_shares_and_third_harmonic(tmp_path, monkeypatch, capsys):
+    values = sine_codes(0.3, 7, third=0.05)
+    code_record(tmp_path / "codes.dat", values, 0.0, settle=None)
+    with open(tmp_path / "codes.dat") as handle:
+        lines = handle.read().splitlines()
+    lines[0] += " tonebin"
+    lines[1:] = [line + " 7" for line in lines[1:]]
+    (tmp_path / "codes.dat").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["mod_sine"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the third harmonic at 0.05 V against 0.3 V is -15.6 dBc
+    assert float(figures["hd3_dbc"]) == pytest.approx(-15.6, abs=1.2)
+    share = np.bincount(values, minlength=8) / values.size
+    assert float(figures["outer_share"]) == pytest.approx(share[0] + share[7], abs=1e-4)
+    assert float(figures["code_share_7"]) == pytest.approx(share[7], abs=1e-4)
+    assert float(figures["code_share_0"]) == pytest.approx(share[0], abs=1e-4)
+    assert share[0] > 0.005 and share[7] > 0.005
