@@ -63,8 +63,14 @@ def outer_share(levels):
 
 
 def band(figures, thresholds, seeds=BAND_SEEDS):
-    """SNDR, HD3 and share of the outer codes of mod_sine's record, one entry per dither seed."""
-    first, second = integrators(figures)
+    """SNDR, HD3 and share of the outer codes of mod_sine's record, one entry per dither seed.
+
+    Without block figures the loop is the ideal one.
+    """
+    if figures is None:
+        first, second = loop.Integrator(A1), loop.Integrator(C2)
+    else:
+        first, second = integrators(figures)
     phase = 2.0 * np.pi * SINE_TONE_BIN * SINE_START_CYCLES / SINE_SAMPLES
     tone = loop.tone(SINE_SAMPLES, SINE_WARMUP, loop.AMPLITUDE, SINE_TONE_BIN, phase)
     dither = np.concatenate([loop.thermal(DITHER_V2, 1, tone.size, seed) for seed in seeds])
@@ -137,6 +143,11 @@ def figures(path, report=print, offset_runs=True, band_runs=True):
         low_value, high_value = percentiles(share_band)
         report(f"band_outer_share_p10 = {low_value:.4f}")
         report(f"band_outer_share_p90 = {high_value:.4f}")
+        report("model: the same records in the ideal loop with the nominal thresholds")
+        _, _, ideal_share = band(None, loop.NOMINAL_THRESHOLDS)
+        low_value, high_value = percentiles(ideal_share)
+        report(f"ideal_outer_share_p10 = {low_value:.4f}")
+        report(f"ideal_outer_share_p90 = {high_value:.4f}")
     report(f"model: {time.process_time() - start:.1f} CPU-seconds")
 
 

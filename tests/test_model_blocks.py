@@ -1,6 +1,7 @@
 """Tests of the block-figures file and the command line"""
 import pathlib
 
+import numpy as np
 import pytest
 
 from model import ModelError, blocks
@@ -94,7 +95,8 @@ def test_figures_prints_every_figure(capsys):
                             "sndr_thresholds_mid_db", "sndr_thresholds_high_db", "sndr_nominal_thresholds_db",
                             "sndr_offset15_p10_db", "sndr_offset_measured_p10_db",
                             "band_sndr_p10_db", "band_sndr_p90_db", "band_hd3_p10_dbc",
-                            "band_hd3_p90_dbc", "band_outer_share_p10", "band_outer_share_p90"}
+                            "band_hd3_p90_dbc", "band_outer_share_p10", "band_outer_share_p90",
+                            "ideal_outer_share_p10", "ideal_outer_share_p90"}
     assert figures["thermal_dbfs"] == pytest.approx(-73.0, abs=0.05)
     assert "estimate from .noise" in output
     assert figures["sndr_offset15_p10_db"] < figures["sndr_db"]
@@ -111,3 +113,12 @@ def test_figures_gate_the_worse_set(tmp_path, capsys, shifted):
     assert figures["sndr_db"] == figures[f"sndr_{shifted[:-3]}_db"]
     for other in others:
         assert figures[f"sndr_{other[:-3]}_db"] > figures["sndr_db"] + 2
+
+
+def test_outer_thresholds_moved_out_make_end_codes_rarer():
+    from model import commands, loop
+    moved = np.array(loop.NOMINAL_THRESHOLDS) * np.array([1.15, 1, 1, 1, 1, 1, 1.15])
+    _, _, ideal = commands.band(None, loop.NOMINAL_THRESHOLDS, seeds=range(4))
+    _, _, rarer = commands.band(None, moved, seeds=range(4))
+    assert 0.05 < np.median(ideal) < 0.2
+    assert np.median(rarer) < 0.8 * np.median(ideal)
