@@ -2,30 +2,47 @@
 
 .subckt comparator inp inn refp refn clk q qb vdd vss
 
-* input quad on one tail
+* tail bias
+xrbias vdd bias vss rppd w=0.5u l=383u ; 4 uA at tt
+xbias bias bias vss vss sg13_lv_nmos w=4u l=1u
+
+* preamplifier
+* Each pair compares one side of y2 with its own tap and runs on its own tail current, so both
+* pairs sit balanced at the threshold with equal gm. A common-mode step on y2 then moves both
+* pairs alike and leaves the threshold in place.
+xtail_p mid_p bias vss vss sg13_lv_nmos w=4u l=1u
+xcas_p src_p bias mid_p vss sg13_lv_nmos w=16u l=0.5u
+xtail_n mid_n bias vss vss sg13_lv_nmos w=4u l=1u
+xcas_n src_n bias mid_n vss sg13_lv_nmos w=16u l=0.5u
+xpre_inp pre_b inp src_p vss sg13_lv_nmos w=8u l=0.35u ; weak inversion down to 0.45 V gates at ss_cold
+xpre_refp pre_a refp src_p vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
+xpre_refn pre_b refn src_n vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
+xpre_inn pre_a inn src_n vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
+xload_a vdd pre_a vss rppd w=0.5u l=177u
+xload_b vdd pre_b vss rppd w=0.5u l=177u
+
+* latch input pair
 xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ; full tail current within 50 ps
-xin_a drain_a inp tail vss sg13_lv_nmos w=4u l=0.4u ng=2 ; area for offset
-xref_a drain_a refn tail vss sg13_lv_nmos w=4u l=0.4u ng=2 ; matches xin_a
-xin_b drain_b inn tail vss sg13_lv_nmos w=4u l=0.4u ng=2 ; area for offset
-xref_b drain_b refp tail vss sg13_lv_nmos w=4u l=0.4u ng=2 ; matches xin_b
+xin_a drain_a pre_a tail vss sg13_lv_nmos w=2u l=0.3u ; area for offset
+xin_b drain_b pre_b tail vss sg13_lv_nmos w=2u l=0.3u ; area for offset
 
 * regenerative latch
-xln_a out_a out_b drain_a vss sg13_lv_nmos w=1u l=0.13u ; fast regeneration
-xln_b out_b out_a drain_b vss sg13_lv_nmos w=1u l=0.13u ; fast regeneration
-xlp_a out_a out_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; fast regeneration
-xlp_b out_b out_a vdd vdd sg13_lv_pmos w=1u l=0.13u ; fast regeneration
+xln_a out_a out_b drain_a vss sg13_lv_nmos w=1u l=0.13u
+xln_b out_b out_a drain_b vss sg13_lv_nmos w=1u l=0.13u
+xlp_a out_a out_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlp_b out_b out_a vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * precharge
-xpre_a out_a clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; resets out_a within the low phase
-xpre_b out_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; resets out_b within the low phase
+xpch_a out_a clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpch_b out_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output buffers
-* The latch outputs see only these inverters. A NAND latch hung directly on them loads the two
-* sides by its stored state and gives hysteresis.
-xbuf_pa set out_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; equal load on both sides
-xbuf_na set out_a vss vss sg13_lv_nmos w=0.3u l=0.13u ; equal load on both sides
-xbuf_pb reset out_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; equal load on both sides
-xbuf_nb reset out_b vss vss sg13_lv_nmos w=0.3u l=0.13u ; equal load on both sides
+* The latch outputs see only these inverters. A set-reset latch hung directly on them loads the
+* two sides by its stored state and by the load on q, which gives hysteresis and offset.
+xbuf_pa set out_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbuf_na set out_a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbuf_pb reset out_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbuf_nb reset out_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * set-reset latch
 xset qb set vss vss sg13_lv_nmos w=1u l=0.13u ; overpowers the keeper PMOS
