@@ -3,23 +3,23 @@
 .subckt comparator inp inn refp refn clk q qb vdd vss
 
 * tail bias
-xrbias vdd bias vss rppd w=0.5u l=383u ; 4 uA at tt
+xrbias vdd bias vss rppd w=0.5u l=383u ; about 4 uA at tt, twice that in each tail
 xbias bias bias vss vss sg13_lv_nmos w=4u l=1u
 
 * preamplifier
 * Each pair compares one side of y2 with its own tap and runs on its own tail current, so both
 * pairs sit balanced at the threshold with equal gm. A common-mode step on y2 then moves both
 * pairs alike and leaves the threshold in place.
-xtail_p mid_p bias vss vss sg13_lv_nmos w=4u l=1u
-xcas_p src_p bias mid_p vss sg13_lv_nmos w=16u l=0.5u
-xtail_n mid_n bias vss vss sg13_lv_nmos w=4u l=1u
-xcas_n src_n bias mid_n vss sg13_lv_nmos w=16u l=0.5u
+xtail_p mid_p bias vss vss sg13_lv_nmos w=8u l=1u
+xcas_p src_p bias mid_p vss sg13_lv_nmos w=32u l=0.5u
+xtail_n mid_n bias vss vss sg13_lv_nmos w=8u l=1u
+xcas_n src_n bias mid_n vss sg13_lv_nmos w=32u l=0.5u
 xpre_inp pre_b inp src_p vss sg13_lv_nmos w=8u l=0.35u ; weak inversion down to 0.45 V gates at ss_cold
 xpre_refp pre_a refp src_p vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
 xpre_refn pre_b refn src_n vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
 xpre_inn pre_a inn src_n vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
-xload_a vdd pre_a vss rppd w=0.5u l=177u
-xload_b vdd pre_b vss rppd w=0.5u l=177u
+xload_a vdd pre_a vss rppd w=0.5u l=88u
+xload_b vdd pre_b vss rppd w=0.5u l=88u
 
 * latch input pair
 xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ; full tail current within 50 ps
