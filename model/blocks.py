@@ -12,9 +12,10 @@ SCALARS = (
     "ota2_slew_v_per_us", "ota2_ugf_mhz", "int2_ron_cs_ns", "int2_sample_tau_ns",
     "thermal_v2",
 )
-LISTS = ("ota1_gain_y1_v", "ota1_gain_db", "ota2_gain_y2_v", "ota2_gain_db",
-         "thresholds_low_mv", "thresholds_high_mv")
+THRESHOLD_SETS = ("thresholds_low_mv", "thresholds_mid_mv", "thresholds_high_mv")
+LISTS = ("ota1_gain_y1_v", "ota1_gain_db", "ota2_gain_y2_v", "ota2_gain_db") + THRESHOLD_SETS
 KEYS = SCALARS + LISTS
+DC_KEYS = LISTS
 
 # The sweep must reach the output swing of the ideal loop (0.33 V on y1, 0.43 V on y2) less a
 # margin, because the gain is held at its end value beyond the sweep.
@@ -34,6 +35,8 @@ class Stage:
 
     @property
     def tau(self):
+        if self.ugf is None:
+            return None
         return 1.0 / (2.0 * math.pi * self.ugf) + self.ron_cs
 
 
@@ -41,13 +44,14 @@ class Stage:
 class Blocks:
     stage1: Stage
     stage2: Stage
-    thresholds_low: np.ndarray    # V
-    thresholds_high: np.ndarray   # V
+    thresholds_low: np.ndarray    # V, y2 common mode at vcm - 10 mV
+    thresholds_mid: np.ndarray    # V, at vcm
+    thresholds_high: np.ndarray   # V, at vcm + 10 mV
     thermal_v2: float
     source: str
 
 
-def parse(text, source):
+def parse(text, source, required=KEYS):
     """Return the raw values of a block file as a dict of float lists."""
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -73,7 +77,7 @@ def parse(text, source):
         if not all(math.isfinite(value) for value in numbers):
             raise ModelError(f"{source}:{number}: key {name} has a non-finite value")
         values[name] = numbers
-    missing = [name for name in KEYS if name not in values]
+    missing = [name for name in required if name not in values]
     if missing:
         raise ModelError(f"{source}: missing key {', '.join(missing)}")
     return values
@@ -81,12 +85,12 @@ def parse(text, source):
 
 def check(values, source):
     """Refuse values that are out of shape or out of sense."""
-    for name in SCALARS:
+    for name in (name for name in SCALARS if name in values):
         if len(values[name]) != 1:
             raise ModelError(f"{source}: key {name} takes one value, not {len(values[name])}")
         if values[name][0] <= 0 and name != "thermal_v2":
             raise ModelError(f"{source}: key {name} must be positive")
-    if values["thermal_v2"][0] < 0:
+    if values.get("thermal_v2", [0])[0] < 0:
         raise ModelError(f"{source}: key thermal_v2 must not be negative")
 
     for y_name, db_name in (("ota1_gain_y1_v", "ota1_gain_db"), ("ota2_gain_y2_v", "ota2_gain_db")):
@@ -102,26 +106,53 @@ def check(values, source):
         if outputs[0] > -span or outputs[-1] < span:
             raise ModelError(f"{source}: key {y_name} must cover -{span} to {span} V")
 
-    for name in ("thresholds_low_mv", "thresholds_high_mv"):
+    for name in THRESHOLD_SETS:
         if len(values[name]) != 7:
             raise ModelError(f"{source}: key {name} takes 7 values, not {len(values[name])}")
         if any(b <= a for a, b in zip(values[name], values[name][1:])):
             raise ModelError(f"{source}: key {name} is not ascending")
 
 
+def scalar(values, name, scale):
+    """A scalar in SI units, or None where a DC-only file leaves it out."""
+    return values[name][0] * scale if name in values else None
+
+
 def stage(values, ota, integrator, output):
     return Stage(
-        slew=values[f"ota{ota}_slew_v_per_us"][0] * 1e6,
-        ugf=values[f"ota{ota}_ugf_mhz"][0] * 1e6,
-        ron_cs=values[f"int{integrator}_ron_cs_ns"][0] * 1e-9,
-        sample_tau=values[f"int{integrator}_sample_tau_ns"][0] * 1e-9,
+        slew=scalar(values, f"ota{ota}_slew_v_per_us", 1e6),
+        ugf=scalar(values, f"ota{ota}_ugf_mhz", 1e6),
+        ron_cs=scalar(values, f"int{integrator}_ron_cs_ns", 1e-9),
+        sample_tau=scalar(values, f"int{integrator}_sample_tau_ns", 1e-9),
         gain_y=np.array(values[f"ota{ota}_gain_{output}_v"]),
         gain_db=np.array(values[f"ota{ota}_gain_db"]),
     )
 
 
-def read(path):
-    """Read and check a block-figures file."""
+def write(path, values, comments=()):
+    """Write a block-figures file from a dict of numbers and number lists, in the order of KEYS."""
+    lines = [f"# {comment}" for comment in comments]
+    if comments:
+        lines.append("")
+    for name in KEYS:
+        if name not in values:
+            raise ModelError(f"{path}: no value for key {name}")
+        value = np.atleast_1d(np.asarray(values[name], dtype=float))
+        if not np.all(np.isfinite(value)):
+            raise ModelError(f"{path}: key {name} has a non-finite value")
+        lines.append(f"{name} = {' '.join(f'{number:.6g}' for number in value)}")
+    unknown = sorted(set(values) - set(KEYS))
+    if unknown:
+        raise ModelError(f"{path}: unknown key {', '.join(unknown)}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read(path, dc_only=False):
+    """Read and check a block-figures file.
+
+    With dc_only, only the gain curves and thresholds are read, which are all that a DC mean
+    code depends on, and the stages settle completely.
+    """
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -130,13 +161,16 @@ def read(path):
     except OSError as error:
         raise ModelError(f"{path}: cannot read: {error.strerror}") from None
     source = str(path)
-    values = parse(text, source)
+    values = parse(text, source, DC_KEYS if dc_only else KEYS)
+    if dc_only:
+        values = {name: values[name] for name in DC_KEYS}
     check(values, source)
     return Blocks(
         stage1=stage(values, 1, 1, "y1"),
         stage2=stage(values, 2, 2, "y2"),
         thresholds_low=np.array(values["thresholds_low_mv"]) * 1e-3,
+        thresholds_mid=np.array(values["thresholds_mid_mv"]) * 1e-3,
         thresholds_high=np.array(values["thresholds_high_mv"]) * 1e-3,
-        thermal_v2=values["thermal_v2"][0],
+        thermal_v2=scalar(values, "thermal_v2", 1.0),
         source=source,
     )
