@@ -12,7 +12,7 @@ Gazrel comp_offset: trip point of one flash comparator driven by OTA2 in hold
 * supply and bias current
 vdd_src vdd 0 {vdd}
 ibias_src vdd ibias {ibias}
-xbias ibias ib1 ib2 vcmi vdd 0 bias
+xbias ibias ib1 ib2 vcmi bias_cmp vdd 0 bias
 xib1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * references through the bond wire, decoupled as in the top
@@ -66,13 +66,13 @@ lhold_cm servo_cm cmfb 1G
 
 * flash
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
-xcomp1 y2p y2n t1 t7 clk_cmp q1 qb1 vdd 0 comparator
-xcomp2 y2p y2n t2 t6 clk_cmp q2 qb2 vdd 0 comparator
-xcomp3 y2p y2n t3 t5 clk_cmp q3 qb3 vdd 0 comparator
-xcomp4 y2p y2n t4 t4 clk_cmp q4 qb4 vdd 0 comparator
-xcomp5 y2p y2n t5 t3 clk_cmp q5 qb5 vdd 0 comparator
-xcomp6 y2p y2n t6 t2 clk_cmp q6 qb6 vdd 0 comparator
-xcomp7 y2p y2n t7 t1 clk_cmp q7 qb7 vdd 0 comparator
+xcomp1 y2p y2n t1 t7 bias_cmp clk_cmp q1 qb1 vdd 0 comparator
+xcomp2 y2p y2n t2 t6 bias_cmp clk_cmp q2 qb2 vdd 0 comparator
+xcomp3 y2p y2n t3 t5 bias_cmp clk_cmp q3 qb3 vdd 0 comparator
+xcomp4 y2p y2n t4 t4 bias_cmp clk_cmp q4 qb4 vdd 0 comparator
+xcomp5 y2p y2n t5 t3 bias_cmp clk_cmp q5 qb5 vdd 0 comparator
+xcomp6 y2p y2n t6 t2 bias_cmp clk_cmp q6 qb6 vdd 0 comparator
+xcomp7 y2p y2n t7 t1 bias_cmp clk_cmp q7 qb7 vdd 0 comparator
 
 * comparator clock through 50 ohm with 100 ps edges, on its estimated wire load
 vclk_src clk_s 0 pulse(0 {vdd} 1n 100p 100p 5n 20n)

@@ -12,7 +12,7 @@ Gazrel gain_y2: OTA2 gain against y2 in integrator 2's integration-phase loop
 * supply and bias, with the OTA1 line terminated
 vdd_src vdd 0 {vdd}
 ibias_src vdd ibias {ibias}
-xbias ibias ib1 ib2 vcmi vdd 0 bias
+xbias ibias ib1 ib2 vcmi bias_cmp vdd 0 bias
 rib1 vdd ib1 10k
 
 * references through 10 ohm

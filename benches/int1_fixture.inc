@@ -3,7 +3,7 @@
 * supply and bias
 vdd_src vdd 0 {vdd}
 ibias_src vdd ibias {ibias}
-xbias ibias ib1 ib2 vcmi vdd 0 bias
+xbias ibias ib1 ib2 vcmi bias_cmp vdd 0 bias
 
 * references through 10 ohm and 1 nH, decoupled as at the top level
 vrefp_src rp_s 0 {vrefp}

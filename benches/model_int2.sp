@@ -39,7 +39,7 @@ xdec_vcm3 vcm 0 cap_cmim w=58u l=58u
 
 * bias block, with the OTA1 line terminated
 ibias_src vdd ibias {ibias}
-xbias ibias ib1 ib2 vcmi vdd 0 bias
+xbias ibias ib1 ib2 vcmi bias_cmp vdd 0 bias
 rib1 vdd ib1 10k
 
 * clock through 50 ohm with 100 ps edges, reset released at the start of the third phase 1

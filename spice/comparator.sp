@@ -1,25 +1,19 @@
 * Flash comparator
 
-.subckt comparator inp inn refp refn clk q qb vdd vss
-
-* tail bias
-xrbias vdd bias vss rppd w=0.5u l=383u ; about 4 uA at tt, twice that in each tail
-xbias bias bias vss vss sg13_lv_nmos w=4u l=1u
+.subckt comparator inp inn refp refn bias clk q qb vdd vss
 
 * preamplifier
-* Each pair compares one side of y2 with its own tap and runs on its own tail current, so both
-* pairs sit balanced at the threshold with equal gm. A common-mode step on y2 then moves both
-* pairs alike and leaves the threshold in place.
-xtail_p mid_p bias vss vss sg13_lv_nmos w=8u l=1u
-xcas_p src_p bias mid_p vss sg13_lv_nmos w=32u l=0.5u
-xtail_n mid_n bias vss vss sg13_lv_nmos w=8u l=1u
-xcas_n src_n bias mid_n vss sg13_lv_nmos w=32u l=0.5u
+* Each pair compares one side of y2 with its own tap and runs on its own tail, so at the trip point
+* both pairs sit balanced in weak inversion with the same gm. A common-mode step on y2 then moves
+* both pairs alike and leaves the threshold in place, and the latch kick stops at the loads.
+xtail_p src_p bias vss vss sg13_lv_nmos w=8u l=1u ; 8 uA from the bias line, long for matching
+xtail_n src_n bias vss vss sg13_lv_nmos w=8u l=1u ; as xtail_p
 xpre_inp pre_b inp src_p vss sg13_lv_nmos w=8u l=0.35u ; weak inversion down to 0.45 V gates at ss_cold
 xpre_refp pre_a refp src_p vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
 xpre_refn pre_b refn src_n vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
 xpre_inn pre_a inn src_n vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
-xload_a vdd pre_a vss rppd w=0.5u l=88u
-xload_b vdd pre_b vss rppd w=0.5u l=88u
+xload_a vdd pre_a vss rppd w=0.5u l=88u ; gain of about 5, 0.7 ns with the latch pair
+xload_b vdd pre_b vss rppd w=0.5u l=88u ; as xload_a
 
 * latch input pair
 xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ; full tail current within 50 ps
@@ -39,9 +33,9 @@ xpch_b out_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * output buffers
 * The latch outputs see only these inverters. A set-reset latch hung directly on them loads the
 * two sides by its stored state and by the load on q, which gives hysteresis and offset.
-xbuf_pa set out_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbuf_pa set out_a vdd vdd sg13_lv_pmos w=0.3u l=0.45u ; slow on purpose, holds q for the DWA at ff_cold
 xbuf_na set out_a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xbuf_pb reset out_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbuf_pb reset out_b vdd vdd sg13_lv_pmos w=0.3u l=0.45u ; as xbuf_pa
 xbuf_nb reset out_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * set-reset latch

@@ -3,7 +3,7 @@
 .subckt gazrel vinp vinn vrefp vrefn vcm ibias clk rst_n dout0 dout1 dout2 vdd vss
 
 * bias and clocks
-xbias ibias ib1 ib2 vcmi vdd vss bias
+xbias ibias ib1 ib2 vcmi bias_cmp vdd vss bias
 xclock clk rst_n p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp vdd vss clkgen
 
 * loop filter
@@ -12,13 +12,13 @@ xint2 y1p y1n vrefp vrefn vcm vcmi ib2 y2p y2n selp0 selp1 selp2 selp3 selp4 sel
 
 * flash quantizer
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vdd vss ladder
-xcomp1 y2p y2n t1 t7 clk_cmp q1 qb1 vdd vss comparator
-xcomp2 y2p y2n t2 t6 clk_cmp q2 qb2 vdd vss comparator
-xcomp3 y2p y2n t3 t5 clk_cmp q3 qb3 vdd vss comparator
-xcomp4 y2p y2n t4 t4 clk_cmp q4 qb4 vdd vss comparator
-xcomp5 y2p y2n t5 t3 clk_cmp q5 qb5 vdd vss comparator
-xcomp6 y2p y2n t6 t2 clk_cmp q6 qb6 vdd vss comparator
-xcomp7 y2p y2n t7 t1 clk_cmp q7 qb7 vdd vss comparator
+xcomp1 y2p y2n t1 t7 bias_cmp clk_cmp q1 qb1 vdd vss comparator
+xcomp2 y2p y2n t2 t6 bias_cmp clk_cmp q2 qb2 vdd vss comparator
+xcomp3 y2p y2n t3 t5 bias_cmp clk_cmp q3 qb3 vdd vss comparator
+xcomp4 y2p y2n t4 t4 bias_cmp clk_cmp q4 qb4 vdd vss comparator
+xcomp5 y2p y2n t5 t3 bias_cmp clk_cmp q5 qb5 vdd vss comparator
+xcomp6 y2p y2n t6 t2 bias_cmp clk_cmp q6 qb6 vdd vss comparator
+xcomp7 y2p y2n t7 t1 bias_cmp clk_cmp q7 qb7 vdd vss comparator
 
 * element selection and DAC drive
 xdwa clk_cmp rst_n q1 q2 q3 q4 q5 q6 q7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 dout0 dout1 dout2 vdd vss dwa_cosim

@@ -19,15 +19,14 @@ xr13 n12 t7 vss rppd w=1u l=7.8u ; equal unit
 xr14 t7 vrefp vss rppd w=1u l=7.8u ; equal unit
 
 * tap decoupling
-* Small on purpose. Each tap feeds two reference gates and y2 feeds seven signal gates, so
-* 30 fF lets a tap take about the same common-mode kick as y2 when the flash fires. With
-* 1 pF the taps stayed put, y2 dropped alone, and the outer thresholds moved out by over 200 mV.
-xc1 t1 vss cap_cmim w=4.42u l=4.42u ; 30 fF, recovers through the string in 0.2 ns
-xc2 t2 vss cap_cmim w=4.42u l=4.42u ; 30 fF, recovers through the string in 0.2 ns
-xc3 t3 vss cap_cmim w=4.42u l=4.42u ; 30 fF, recovers through the string in 0.2 ns
-xc4 t4 vss cap_cmim w=4.42u l=4.42u ; 30 fF, recovers through the string in 0.2 ns
-xc5 t5 vss cap_cmim w=4.42u l=4.42u ; 30 fF, recovers through the string in 0.2 ns
-xc6 t6 vss cap_cmim w=4.42u l=4.42u ; 30 fF, recovers through the string in 0.2 ns
-xc7 t7 vss cap_cmim w=4.42u l=4.42u ; 30 fF, recovers through the string in 0.2 ns
+* The preamplifiers keep the latch kick off the taps, so each tap is simply held still. 1 pF
+* against at most 7.3 kohm of string settles within the three reset cycles.
+xc1 t1 vss cap_cmim w=26u l=26u ; 1 pF
+xc2 t2 vss cap_cmim w=26u l=26u ; 1 pF
+xc3 t3 vss cap_cmim w=26u l=26u ; 1 pF
+xc4 t4 vss cap_cmim w=26u l=26u ; 1 pF
+xc5 t5 vss cap_cmim w=26u l=26u ; 1 pF
+xc6 t6 vss cap_cmim w=26u l=26u ; 1 pF
+xc7 t7 vss cap_cmim w=26u l=26u ; 1 pF
 
 .ends ladder
