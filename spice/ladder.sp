@@ -3,20 +3,17 @@
 .subckt ladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vdd vss
 
 * string from vrefn up, 25 mV and 2.08 kohm a unit
-xr1 vrefn t1 vss rppd w=1u l=7.8u ; 12 uA across 0.35 V, 1 um wide
-xr2 t1 n2 vss rppd w=1u l=7.8u ; equal unit
-xr3 n2 t2 vss rppd w=1u l=7.8u ; equal unit
-xr4 t2 n4 vss rppd w=1u l=7.8u ; equal unit
-xr5 n4 t3 vss rppd w=1u l=7.8u ; equal unit
-xr6 t3 n6 vss rppd w=1u l=7.8u ; equal unit
-xr7 n6 t4 vss rppd w=1u l=7.8u ; equal unit
-xr8 t4 n8 vss rppd w=1u l=7.8u ; equal unit
-xr9 n8 t5 vss rppd w=1u l=7.8u ; equal unit
-xr10 t5 n10 vss rppd w=1u l=7.8u ; equal unit
-xr11 n10 t6 vss rppd w=1u l=7.8u ; equal unit
-xr12 t6 n12 vss rppd w=1u l=7.8u ; equal unit
-xr13 n12 t7 vss rppd w=1u l=7.8u ; equal unit
-xr14 t7 vrefp vss rppd w=1u l=7.8u ; equal unit
+* Two units between taps are one body each. It is 0.27 um longer than two units, because it has
+* one pair of contact heads instead of two. Every tap then sits within 0.1 mV of its level at
+* tt, ss_cold and ff_cold.
+xr1 vrefn t1 vss rppd w=1u l=7.8u ; one unit, 12 uA across 0.35 V
+xr2 t1 t2 vss rppd w=1u l=15.87u ; two units
+xr3 t2 t3 vss rppd w=1u l=15.87u ; two units
+xr4 t3 t4 vss rppd w=1u l=15.87u ; two units
+xr5 t4 t5 vss rppd w=1u l=15.87u ; two units
+xr6 t5 t6 vss rppd w=1u l=15.87u ; two units
+xr7 t6 t7 vss rppd w=1u l=15.87u ; two units
+xr8 t7 vrefp vss rppd w=1u l=7.8u ; one unit
 
 * tap decoupling
 * The preamplifiers keep the latch kick off the taps, so each tap is simply held still. 1 pF
