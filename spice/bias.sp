@@ -28,7 +28,7 @@ xcm_c vcmi vss cap_cmim w=26u l=26u ; 1 pF, takes the top-plate charge of both i
 * A copy from the PMOS diode of the common-mode branch, so the flash stays off ibias and the
 * OTA lines and its clock cannot reach them.
 xcmp_s bias_cmp cm_pg vdd vdd sg13_lv_pmos w=1u l=0.5u ; 10 uA, as xcm_ps
-xcmp_d bias_cmp bias_cmp vss vss sg13_lv_nmos w=10u l=1u ; each 8 um tail then takes 8 uA
+xcmp_d bias_cmp bias_cmp vss vss sg13_lv_nmos w=10u l=2u ; each 8 um tail then takes 8 uA
 xcmp_c bias_cmp vss cap_cmim w=26u l=26u ; 1 pF against the gate kick of 14 tails
 
 .ends bias

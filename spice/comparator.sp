@@ -6,13 +6,13 @@
 * Each pair compares one side of y2 with its own tap and runs on its own tail, so at the trip point
 * both pairs sit balanced in weak inversion with the same gm. A common-mode step on y2 then moves
 * both pairs alike and leaves the threshold in place, and the latch kick stops at the loads.
-xtail_p src_p bias vss vss sg13_lv_nmos w=8u l=1u ; 8 uA from the bias line, long for matching
-xtail_n src_n bias vss vss sg13_lv_nmos w=8u l=1u ; as xtail_p
+xtail_p src_p bias vss vss sg13_lv_nmos w=8u l=2u ; 8 uA, long against the drain swing of the low pair at ss_cold
+xtail_n src_n bias vss vss sg13_lv_nmos w=8u l=2u ; as xtail_p
 xpre_inp pre_b inp src_p vss sg13_lv_nmos w=8u l=0.35u ; weak inversion down to 0.45 V gates at ss_cold
 xpre_refp pre_a refp src_p vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
 xpre_refn pre_b refn src_n vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
 xpre_inn pre_a inn src_n vss sg13_lv_nmos w=8u l=0.35u ; matches xpre_inp
-xload_a vdd pre_a vss rppd w=0.5u l=88u ; gain of about 5, 0.7 ns with the latch pair
+xload_a vdd pre_a vss rppd w=0.5u l=88u ; gain of about 3, 0.35 V drop at tt
 xload_b vdd pre_b vss rppd w=0.5u l=88u ; as xload_a
 
 * latch input pair
