@@ -291,6 +291,35 @@ transient iterations, against 18.2 s, 1225, 429 and 6523 for the deck of 54cec1f
 on the same machine. The start-up devices carry no current outside reset, so the cost of a
 cycle is unchanged within the spread of the machine load.
 
+Flash with preamplifiers
+------------------------
+
+The preamplifier flash (see the flash note) adds 30 MOSFETs and 8 rppd to the modulator, 544 and
+23 against 514 and 15. The 8-cycle decks were made as in the section on the timing of 8 cycles,
+with the corner header and cells of ``signoff sim signoff/gazrel.toml model --corner tt``: one
+from commit 122dba9 with the 4-input StrongARM of the first cut in place of its comparator, one
+from commit e7d6a42. The first gives exactly the 1210 accepted points, 402 rejected points and
+6286 iterations of the schematic deck in the table on the extracted integrator, so it is the
+same deck. Each was run four times in turn with plain ``ngspice -b`` under ``/usr/bin/time``,
+two at a time on cores 5 and 6 of their own, while other simulations loaded the rest of the
+machine (load 6 to 7 on 8 cores). The time is the mean user time of the four runs.
+
+==========================  =======  ====  ======  ============  ========  ========  ==========
+deck                        MOSFETs  rppd  time s  range s       accepted  rejected  iterations
+==========================  =======  ====  ======  ============  ========  ========  ==========
+122dba9, 4-input StrongARM  514      15    28.2    25.9 to 29.8  1210      402       6286
+e7d6a42, preamplifiers      544      23    32.9    31.3 to 34.1  1227      396       6538
+==========================  =======  ====  ======  ============  ========  ========  ==========
+
+The time of an iteration rose by 12% (4.31 ms to 4.83 ms on average), against 7% more devices,
+and the iterations by 4%, so a whole-modulator cycle costs about 16% more. An earlier pair of
+rounds, at a higher load, gave 40.3 s against 43.3 s (8.5% more time an iteration) for commit
+ee14806, which had 1 um tails and the 14-resistor ladder and took 6229 iterations. The same deck
+with either the old ladder or 1 um tails alone took 6518 and 6552 iterations, so the count moves
+by about 5% with any change of the flash that alters the code sequence, and the time an
+iteration is the steadier guide. At the 206 CPU-minutes that the four whole-modulator benches
+took in the CI run of the first table, 12% to 16% more is 25 to 33 CPU-minutes.
+
 Working commits
 ---------------
 

@@ -13,7 +13,7 @@ the seven DAC elements so that their mismatch is shaped out of the band.
 ```
             vrefp vrefn            vrefp vrefn
                |   |                  |   |
- vin ---->( + )-[ int1 ]--y1-->( + )-[ int2 ]--y2--+--> flash (7 x StrongARM + SR, rppd ladder)
+ vin ---->( + )-[ int1 ]--y1-->( + )-[ int2 ]--y2--+--> flash (7 x preamplifier, StrongARM, SR; rppd ladder)
             ^   a1 = 1/2         ^   c2 = 2          |            |
             |                    |                   |       thermometer
             +---- DAC (7 x Cs) --+---- DAC (7 x Cs) -+            |
