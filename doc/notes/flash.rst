@@ -58,13 +58,14 @@ Bias line from the bias cell
 
 Loads
   Each rppd load (0.5 um by 88 um) gives a gain of 3.3 at tt (2.7 at ss_hot, 3.9 at ff_cold) and
-  drops about 0.35 V at tt, which keeps the StrongARM pair in saturation. A PMOS load would cost
+  drops about 0.35 V at tt, which puts the gates of the StrongARM pair near 0.85 V. A PMOS load would cost
   the same device count and give less gain against the weak-inversion pairs.
 
 Output buffers
   The PMOS of the two inverters between the latch and the set-reset latch is 0.3 um by 0.45 um.
-  With the preamplifier the latch resolves 200 mV within 0.1 ns at ff_cold, and the old
-  0.5 um by 0.13 um buffers gave a falling q 97 ps after the clock, short of the DWA hold.
+  The preamplifier hands the latch a larger input than the 4-input StrongARM had, and with the
+  old 0.5 um by 0.13 um buffers q fell 97 ps after the clock at ff_cold with 200 mV, short of the
+  0.15 ns that the DWA hold needs.
 
 Ladder
   Each tap has 1 pF to ground. With the preamplifier the taps no longer need to follow y2, and
