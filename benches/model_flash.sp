@@ -13,7 +13,7 @@ Gazrel model_flash: trip points of the seven flash comparators driven by OTA2 in
 * supply and bias current
 vdd_src vdd 0 {vdd}
 ibias_src vdd ibias {ibias}
-xbias ibias ib1 ib2 vcmi vdd 0 bias
+xbias ibias ib1 ib2 vcmi bias_cmp vdd 0 bias
 xib1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * references through the bond wire, decoupled as in the top
@@ -69,13 +69,13 @@ lhold_cm servo_cm cmfb 1G
 
 * flash
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vdd 0 ladder
-xcomp1 y2p y2n t1 t7 clk_cmp q1 qb1 vdd 0 comparator
-xcomp2 y2p y2n t2 t6 clk_cmp q2 qb2 vdd 0 comparator
-xcomp3 y2p y2n t3 t5 clk_cmp q3 qb3 vdd 0 comparator
-xcomp4 y2p y2n t4 t4 clk_cmp q4 qb4 vdd 0 comparator
-xcomp5 y2p y2n t5 t3 clk_cmp q5 qb5 vdd 0 comparator
-xcomp6 y2p y2n t6 t2 clk_cmp q6 qb6 vdd 0 comparator
-xcomp7 y2p y2n t7 t1 clk_cmp q7 qb7 vdd 0 comparator
+xcomp1 y2p y2n t1 t7 bias_cmp clk_cmp q1 qb1 vdd 0 comparator
+xcomp2 y2p y2n t2 t6 bias_cmp clk_cmp q2 qb2 vdd 0 comparator
+xcomp3 y2p y2n t3 t5 bias_cmp clk_cmp q3 qb3 vdd 0 comparator
+xcomp4 y2p y2n t4 t4 bias_cmp clk_cmp q4 qb4 vdd 0 comparator
+xcomp5 y2p y2n t5 t3 bias_cmp clk_cmp q5 qb5 vdd 0 comparator
+xcomp6 y2p y2n t6 t2 bias_cmp clk_cmp q6 qb6 vdd 0 comparator
+xcomp7 y2p y2n t7 t1 bias_cmp clk_cmp q7 qb7 vdd 0 comparator
 
 * comparator clock through 50 ohm with 100 ps edges, on its estimated wire load
 vclk_src clk_s 0 pulse(0 {vdd} {tedge} 100p 100p 5n 20n)
@@ -113,9 +113,10 @@ if comp < 0.5
 end
 
 * Each run stops 0.8 ns after the clock edge. In the runs checked at tt the output latch crossed
-* half the supply 0.25 ns to 0.4 ns after the edge. A run whose latch is not within a quarter of
-* the supply of a rail by then, as near the trip point at ss_hot, runs again to 3 ns, and one
-* still undecided fails. Steps are at most 50 ps, and the regeneration sets its own shorter steps. Seven bisection steps over +-40 mV
+* half the supply 0.25 ns to 0.4 ns after the edge. A run whose q and qb are not each within a
+* quarter of the supply of opposite rails by then, as near the trip point at ss_cold and ss_hot,
+* runs again to 3 ns, and one still undecided fails. Note that q alone is not enough, because q
+* rises only after qb has fallen, and a latch caught between the two reads as low. Steps are at most 50 ps, and the regeneration sets its own shorter steps. Seven bisection steps over +-40 mV
 * leave a bracket of 0.625 mV. A trip point outside the window moves the window by 80 mV, at most
 * twice, so that an error beyond 40 mV is measured rather than clipped.
 set own = "$&comp"
@@ -150,12 +151,16 @@ foreach index 1 2 3
       alter vtarget dc = $&middle
       tran 10p $&tstop 0 50p
       let decision = v(q$own)[length(v(q$own)) - 1]
-      if abs(decision - half) < 0.25*vhigh
+      let complement = v(qb$own)[length(v(qb$own)) - 1]
+      let settled = abs(decision - half) gt 0.25*vhigh and abs(complement - half) gt 0.25*vhigh and (decision - half)*(complement - half) lt 0
+      if settled < 0.5
         echo "comparator $own, $level common mode, step $&step: undecided at $&tstop s, run again to $&tlong s"
         destroy all
         tran 10p $&tlong 0 50p
         let decision = v(q$own)[length(v(q$own)) - 1]
-        if abs(decision - half) < 0.25*vhigh
+        let complement = v(qb$own)[length(v(qb$own)) - 1]
+        let settled = abs(decision - half) gt 0.25*vhigh and abs(complement - half) gt 0.25*vhigh and (decision - half)*(complement - half) lt 0
+        if settled < 0.5
           echo "error: comparator $own undecided 3 ns after the clock edge"
           quit 1
         end
