@@ -2,11 +2,9 @@ Gazrel gain_y1: OTA1 gain against y1 in integrator 1's integration-phase loop
 
 .param tper = 15.625n
 .param ncyc = 9
-.param step_y = 0.05
 .csparam tper = {tper}
 .csparam tstop = {ncyc*tper}
 .csparam vhigh = {vdd}
-.csparam step_y = {step_y}
 
 * The transient runs at the configuration's reltol, not at int1_loop's 1e-4, which takes twice
 * the iterations. int1_loop found the settled common mode 5 mV apart between the two.
@@ -62,8 +60,6 @@ lh_cm hcm_l cm_ota 1n
 
 .control
 set num_threads=1
-set wr_vecnames
-set wr_singlescale
 
 * settle with the clock running
 * Gmin stepping fails at the first operating point and costs thousands of iterations before
@@ -128,15 +124,6 @@ if cm_err_mv > 10 or sum_err_mv > 10 or hold_shift_mv > 10
   quit 1
 end
 
-* sweep y1 through its servo and record the summing-node difference
-* The gain comes from differences of about 40 uV between neighbouring points, so the sweep
-* runs at tight tolerances.
-option reltol=1e-5 vntol=1e-9
-dc vset_yd -0.35 0.35 $&step_y
-let y_v = v(y1p)-v(y1n)
-let vid_v = v(xi.sump)-v(xi.sumn)
-wrdata gain_y1.dat y_v vid_v
-let points = length(y_v)
-echo "points = $&points"
+.include benches/gain_y1_sweep.inc
 .endc
 .end

@@ -2,12 +2,10 @@ Gazrel gain_y2: OTA2 gain against y2 in integrator 2's integration-phase loop
 
 .param tper = 15.625n
 .param ncyc = 14
-.param step_y = 0.05
 .csparam tper = {tper}
 .csparam ncyc = {ncyc}
 .csparam tstop = {ncyc*tper}
 .csparam vhigh = {vdd}
-.csparam step_y = {step_y}
 
 * supply and bias, with the OTA1 line terminated
 vdd_src vdd 0 {vdd}
@@ -86,8 +84,6 @@ lh_cm hcm_l cm_ota 1G
 
 .control
 set num_threads=1
-set wr_vecnames
-set wr_singlescale
 
 * settle with the clock running
 * Gmin stepping fails at the first operating point and costs about 4000 iterations before
@@ -149,15 +145,6 @@ if cm_err_mv > 10 or sum_err_mv > 10 or hold_shift_mv > 10
   quit 1
 end
 
-* sweep y2 through its servo and record the summing-node difference
-* The gain comes from differences of about 40 uV between neighbouring points, so the sweep
-* runs at tight tolerances.
-option reltol=1e-5 vntol=1e-9
-dc vset_yd -0.45 0.45 $&step_y
-let y_v = v(y2p)-v(y2n)
-let vid_v = v(xint2.sump)-v(xint2.sumn)
-wrdata gain_y2.dat y_v vid_v
-let points = length(y_v)
-echo "points = $&points"
+.include benches/gain_y2_sweep.inc
 .endc
 .end
