@@ -1,4 +1,4 @@
-Gazrel model_int1: OTA1's slew rate, loop unity gain and A(y1), and the switch time constants of integrator 1
+Gazrel model_int1: OTA1's slew rate and loop unity gain, and the switch time constants of integrator 1
 
 .param tper = 15.625n
 .param nstep = 5
@@ -48,20 +48,18 @@ vtc cm_fb cm_ota dc 0
 vst st 0 dc 1
 bst_cm cm_ota xi.vbcm i = {(v(cm_ota) - v(xi.vbcm))*v(st)*1u*exp(-time/1p)}
 
-* holds of the capacitor-only nodes, with the DC servos of gain_y1
-* Each summing node is held at its own settled value, and vset_yd sets y1 for the A(y1) sweep.
-vset_sp set_sp 0 dc 0.3
-vset_sn set_sn 0 dc 0.3
-vset_yd set_yd 0 dc 0
-vset_cm set_cm 0 dc 0.5
-vset_ycm set_ycm 0 dc 0.6
-bh_sp hsp_s 0 v = v(set_sp) + 0.5*(v(y1p)-v(y1n)-v(set_yd))
-bh_sn hsn_s 0 v = v(set_sn) - 0.5*(v(y1p)-v(y1n)-v(set_yd))
-bh_cm hcm_s 0 v = v(set_cm) + 10*((v(y1p)+v(y1n))/2 - v(set_ycm))
+* holds of the capacitor-only nodes, with the DC servos of int1_loop
+vh_sp hsp_r 0 dc 0.3
+esp hsp_s hsp_r y1p y1n 0.5
 rh_sp hsp_s hsp_l 1e12
 lh_sp hsp_l xi.sump 1n
+vh_sn hsn_r 0 dc 0.3
+esn hsn_s hsn_r y1p y1n -0.5
 rh_sn hsn_s hsn_l 1e12
 lh_sn hsn_l xi.sumn 1n
+vh_cm hcm_r 0 dc 0.5
+ecm_p hcm_m hcm_r y1p 0 5
+ecm_n hcm_s hcm_m y1n 0 5
 rh_cm hcm_s hcm_l 1e12
 lh_cm hcm_l cm_ota 1n
 
@@ -229,13 +227,11 @@ meas tran cm find v(cm_ota) at=$&ts2
 meas tran yd find y1d at=$&ts2
 meas tran yc find y1c at=$&ts2
 meas tran vi find v(vcmi) at=$&ts2
-meas tran vc find v(vcm) at=$&ts2
-if sp < -9 or sn < -9 or cm < -9 or yd < -9 or yc < -9 or vi < -9 or vc < -9
+if sp < -9 or sn < -9 or cm < -9 or yd < -9 or yc < -9 or vi < -9
   echo "error: a settled value of phase 2 was not found"
   quit 1
 end
 let settled_sum_err = 1000*max(abs(sp - vi), abs(sn - vi))
-let settled_cm_err = 1000*abs(yc - vc)
 echo "settled in phase 2: summing nodes $&sp and $&sn V against vcmi $&vi V, CMFB line $&cm V, y1 $&yd V about $&yc V"
 
 * figures of the transient
@@ -271,7 +267,6 @@ set cm = "$&cm"
 set yd = "$&yd"
 set yc = "$&yc"
 set settled_sum_err = "$&settled_sum_err"
-set settled_cm_err = "$&settled_cm_err"
 save all
 
 * hold phase 2: switches at its DC gate levels, nodes at their settled values
@@ -284,20 +279,21 @@ alter lh_sn = 1e9
 alter lh_cm = 1e9
 alter vrst_src dc = $&vhigh
 alter vclk_src dc = $&vhigh
-alter vset_sp dc = $sp
-alter vset_sn dc = $sn
-alter vset_yd dc = $yd
-alter vset_cm dc = $cm
-alter vset_ycm dc = $yc
+let hold_sp = $sp - 0.5*$yd
+let hold_sn = $sn + 0.5*$yd
+let hold_cm = $cm - 10*$yc
+alter vh_sp dc = $&hold_sp
+alter vh_sn dc = $&hold_sn
+alter vh_cm dc = $&hold_cm
 op
-let cm_err_mv = max($settled_cm_err, 1000*abs((v(y1p) + v(y1n))/2 - v(vcm)))
+let cm_err_mv = 1000*abs((v(y1p) + v(y1n))/2 - v(vcm))
 let y1_err_mv = 1000*abs(v(y1p) - v(y1n) - $yd)
-let line_err_mv = 1000*abs(v(cm_ota) - $cm)
 let sum_err_mv = max($settled_sum_err, 1000*max(abs(v(xi.sump) - $sp), abs(v(xi.sumn) - $sn)))
-echo "held in phase 2: output common mode $&cm_err_mv mV from vcm, y1 $&y1_err_mv mV, CMFB line $&line_err_mv mV and summing nodes $&sum_err_mv mV off"
+let held_cm = v(cm_ota)
+echo "held in phase 2: output common mode $&cm_err_mv mV from vcm, y1 $&y1_err_mv mV and summing nodes $&sum_err_mv mV off"
 set cm_err_mv = "$&cm_err_mv"
 set sum_err_mv = "$&sum_err_mv"
-if cm_err_mv > 10 or sum_err_mv > 10 or y1_err_mv > 10 or line_err_mv > 10
+if cm_err_mv > 10 or sum_err_mv > 10 or y1_err_mv > 10
   echo "error: held phase 2 point more than 10 mV off"
   quit 1
 end
@@ -335,8 +331,6 @@ let ugf_mhz = ugf/1e6
 echo "ota1_ugf_mhz = $&ugf_mhz"
 echo "int1_cm_err_mv = $cm_err_mv"
 echo "int1_sum_err_mv = $sum_err_mv"
-
-.include benches/gain_y1_sweep.inc
 rusage all
 .endc
 

@@ -13,11 +13,10 @@ OSR = 16
 LEVELS = {"low": -10.0, "mid": 0.0, "high": 10.0}    # y2 common mode against vcm, mV
 COMMON_MODE_TOLERANCE_MV = 2.0
 COMPARATORS = range(1, 8)
-# Each gain curve: the record that holds its sweep and its two keys in the block file. model_int1
-# sweeps A(y1) itself, and A(y2) comes from the gain_y2 deck of the mod_dc bench.
+# Each gain curve: its deck, the record it writes and its two keys in the block file.
 GAINS = {
-    "y1": ("gain_y1.dat", "ota1_gain_y1_v", "ota1_gain_db"),
-    "y2": ("gain_y2.dat", "ota2_gain_y2_v", "ota2_gain_db"),
+    "y1": ("benches/gain_y1.sp", "gain_y1.dat", "ota1_gain_y1_v", "ota1_gain_db"),
+    "y2": ("benches/gain_y2.sp", "gain_y2.dat", "ota2_gain_y2_v", "ota2_gain_db"),
 }
 
 INT1_FIGURES = ("ota1_slew_v_per_us", "ota1_ugf_mhz", "int1_ron_cs_ns", "int1_sample_tau_ns")
@@ -121,8 +120,9 @@ def check_common_modes(figures, vcm):
 
 
 def gain_curve(output, folder):
-    """Gain curve of one OTA from the record of its DC sweep, as block-file entries."""
-    record, y_key, db_key = GAINS[output]
+    """Gain curve of one OTA from its DC sweep, as block-file entries."""
+    deck, record, y_key, db_key = GAINS[output]
+    simulate(f"gain_{output}", deck, minutes=5, need=["points"])
     midpoints, gain_db = gain.measure(folder / record, blocks.GAIN_SPAN[y_key], f"A({output})")
     return {y_key: list(midpoints), db_key: list(gain_db)}
 
@@ -145,9 +145,9 @@ def run(report=print):
     folder = pathlib.Path(ngspice.environment("SIGNOFF_DIR"))
     vcm = float(ngspice.environment("SIGNOFF_VCM"))
 
-    # simulate the integrators, with A(y1) from model_int1
+    # simulate the integrators
     int1 = simulate("model_int1", "benches/model_int1.sp", minutes=10,
-                    need=INT1_FIGURES + SETTLED + ("points",))
+                            need=INT1_FIGURES + SETTLED)
     settled = {f"s{name[7]}_{name[9:]}": int1[name] for name in SETTLED}
     noise = simulate("model_noise", "benches/model_noise.sp", settled, minutes=5,
                              need=NOISE_FIGURES)
@@ -158,8 +158,7 @@ def run(report=print):
     check_common_modes(flash, vcm)
     trips, taps = trip_sets(flash)
 
-    # read the gain curves
-    simulate("gain_y2", "benches/gain_y2.sp", minutes=5, need=["points"])
+    # sweep the gain curves
     gains = {}
     for output in GAINS:
         gains.update(gain_curve(output, folder))
@@ -167,7 +166,7 @@ def run(report=print):
     # write the block figures and run the model
     path = folder / "blocks.txt"
     comments = [f"Block figures of corner {corner}, written by measure/model_bench.py from "
-                f"model_int1 with its A(y1) sweep, model_int2, model_noise, the model_flash runs and gain_y2.",
+                f"model_int1, model_int2, model_noise, the model_flash runs, gain_y1 and gain_y2.",
                 "thermal_v2 is an estimate from .noise."]
     blocks.write(path, block_values(int1, int2, noise, flash, gains), comments)
     report(f"model_bench: {path}")

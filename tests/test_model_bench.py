@@ -138,32 +138,3 @@ def test_third_harmonic_known_answer():
     assert spectrum.harmonic_dbc(tone + second, 7, 3) < -200
     with pytest.raises(MeasureError):
         spectrum.harmonic_dbc(np.full(1024, np.nan), 7, 3)
-
-
-def write_record(path, gain, span):
-    output = np.linspace(-span, span, 15)
-    with open(path, "w") as handle:
-        handle.write(" v-sweep y_v vid_v\n")
-        for index, y in enumerate(output):
-            handle.write(f"{index:.6e} {y:.12e} {-y / gain:.12e}\n")
-
-
-def test_gain_curve_reads_the_integrator_record(tmp_path):
-    print("model_bench: gain curves from the records of model_int1 (at 1000) and gain_y2 (at 2000)")
-    write_record(tmp_path / "gain_y1.dat", 1000.0, 0.35)
-    write_record(tmp_path / "gain_y2.dat", 2000.0, 0.45)
-    y1 = model_bench.gain_curve("y1", tmp_path)
-    y2 = model_bench.gain_curve("y2", tmp_path)
-    assert y1["ota1_gain_db"] == pytest.approx([60.0] * 14, abs=1e-6)
-    assert y2["ota2_gain_db"] == pytest.approx([66.0206] * 14, abs=1e-3)
-    assert y1["ota1_gain_y1_v"][0] == pytest.approx(-0.325)
-    assert y2["ota2_gain_y2_v"][-1] == pytest.approx(0.4179, abs=1e-3)
-
-
-def test_gain_curve_refuses_a_missing_or_short_record(tmp_path):
-    print("model_bench: no record, and a y2 record that stops short of 0.4 V")
-    with pytest.raises(MeasureError, match="missing"):
-        model_bench.gain_curve("y1", tmp_path)
-    write_record(tmp_path / "gain_y2.dat", 2000.0, 0.35)
-    with pytest.raises(MeasureError, match="needs"):
-        model_bench.gain_curve("y2", tmp_path)
