@@ -45,7 +45,9 @@ Integrators
 ``model_int1.sp`` includes ``benches/int1_fixture.inc``, the fragment that int1_loop also holds
 (supply, bias, references, input network, clock, DAC drivers, integrator 1 and integrator 2 in
 reset as its load). After two cycles of reset the sequence rests at y1 = 0 (k = 4, u = +50 mV),
-then drives u - v = +0.65 V in cycle 5 and -0.65 V in cycle 6, and rests again until cycle 10.
+then drives u - v = +0.65 V in cycle 5 and -0.65 V in cycle 6, rests again in cycles 7 to 12,
+and stops after phase 1 of cycle 13. The held analyses start from cycle 12 (phase 2) and cycle 13
+(phase 1).
 ``model_int2.sp`` drives integrator 2 as int2_loop does, with y1 at +50 mV through 250 ohm a side,
 and steps y2 by -0.2 V, +0.4 V, -0.4 V and +0.2 V in cycles 7 to 10, then rests until cycle 13.
 Integrator 2's output common mode needs about 12 cycles from reset, so its sequence is the
