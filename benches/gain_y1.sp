@@ -1,14 +1,15 @@
 Gazrel gain_y1: OTA1 gain against y1 in integrator 1's integration-phase loop
 
 .param tper = 15.625n
-.param ncyc = 9
+.param ncyc = 16
 .csparam tper = {tper}
 .csparam tstop = {ncyc*tper}
 .csparam vhigh = {vdd}
 
-* The transient runs at the configuration's reltol, not at int1_loop's 1e-4, which takes twice
-* the iterations. int1_loop found the settled common mode 5 mV apart between the two.
-.option num_threads=1
+* Settle for 16 cycles at int1_loop's tolerances, because integrator 1's output common mode sits
+* near 9.6 mV above vcm at ff_cold and takes that long to get there. After 9 cycles it was 11.3 mV
+* off, and at reltol 1e-3 it stays near 10.4 mV after 16 or 24 cycles.
+.option num_threads=1 reltol=1e-4 chgtol=1e-14
 
 * input at +50 mV differential
 vinp_src inp_s 0 {vcm+0.025}

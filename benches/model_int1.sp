@@ -2,7 +2,7 @@ Gazrel model_int1: OTA1's slew rate and loop unity gain, and the switch time con
 
 .param tper = 15.625n
 .param nstep = 5
-.param ncyc = 13
+.param ncyc = 17
 .csparam tper = {tper}
 .csparam nstep = {nstep}
 .csparam tstop = {(ncyc+0.5)*tper+2n}
@@ -15,13 +15,13 @@ Gazrel model_int1: OTA1's slew rate and loop unity gain, and the switch time con
 * test sequence, one DAC code k and input u per cycle
 * Codes change in the middle of phase 1 and inputs in the middle of the phase 2 before, as in
 * int1_step. At ss_cold the steps leave the output common mode about 35 mV low, and its error
-* shrinks by about a quarter each cycle, while at ff_cold it rises towards 10 mV above vcm, so
-* the rest after the steps is 6 cycles. The run stops after phase 1 of cycle 13, whose settled
-* values go to the noise run.
+* shrinks by about a quarter each cycle, while at ff_cold it rises towards 10 mV above vcm. After
+* 6 cycles of rest the held phase 1 point at ss_cold was still 10.4 mV low, so the rest is 10
+* cycles. The run stops after phase 1 of cycle 17, whose settled values go to the noise run.
 *   cycles 0 to 4     k = 4, u = +50 mV     reset for 2, rest at y1 = 0
 *   cycle 5           k = 0, u = +0.3 V     u - v = +0.65 V, y1 up by 0.325 V
 *   cycle 6           k = 7, u = -0.3 V     u - v = -0.65 V, y1 back to 0
-*   cycles 7 to 12    k = 4, u = +50 mV     rest, settled values of phase 2 from cycle 12
+*   cycles 7 to 16    k = 4, u = +50 mV     rest, settled values of phase 2 from cycle 16
 vsel03 sel03_s 0 pwl(0 {vdd} {(nstep+0.25)*tper} {vdd} {(nstep+0.25)*tper+100p} 0 {(nstep+1.25)*tper} 0 {(nstep+1.25)*tper+100p} {vdd})
 vsel46 sel46_s 0 pwl(0 0 {(nstep+1.25)*tper} 0 {(nstep+1.25)*tper+100p} {vdd} {(nstep+2.25)*tper} {vdd} {(nstep+2.25)*tper+100p} 0)
 rsel0 sel03_s sel0 1k
