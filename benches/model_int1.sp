@@ -8,9 +8,9 @@ Gazrel model_int1: OTA1's slew rate and loop unity gain, and the switch time con
 .csparam tstop = {(ncyc+0.5)*tper+2n}
 .csparam vhigh = {vdd}
 
-* The configuration's reltol of 1e-3 moves the settled output common mode by about 3 mV
-* against int1_loop's 1e-4 but no figure of this deck by more than 0.2%, at two thirds of the cost.
-.option num_threads=1
+* Run at int1_loop's tolerances. At reltol 1e-3 the settled output common mode sits about 0.8 mV
+* higher at ff_cold, where it lies within half a millivolt of the 10 mV check.
+.option num_threads=1 reltol=1e-4 chgtol=1e-14
 
 * test sequence, one DAC code k and input u per cycle
 * Codes change in the middle of phase 1 and inputs in the middle of the phase 2 before, as in

@@ -35,9 +35,9 @@ point or a common mode is off.
      - ``gain_y1.sp``, ``gain_y2.sp`` of the mod_dc bench, read by ``measure/gain.py``
      - ``ota1_gain_y1_v``, ``ota1_gain_db``, ``ota2_gain_y2_v``, ``ota2_gain_db``
 
-The gain decks and their reader come from the mod_dc bench's branch unchanged. Until they were
-merged, the bench took the gain curves from a typed-in block file, and the runs of that time are
-marked below.
+The gain decks and their reader come from the mod_dc bench, which runs the same decks. Until they
+were merged, the bench took the gain curves from a typed-in block file, and the runs of that time
+are marked below.
 
 Integrators
 -----------
@@ -45,9 +45,9 @@ Integrators
 ``model_int1.sp`` includes ``benches/int1_fixture.inc``, the fragment that int1_loop also holds
 (supply, bias, references, input network, clock, DAC drivers, integrator 1 and integrator 2 in
 reset as its load). After two cycles of reset the sequence rests at y1 = 0 (k = 4, u = +50 mV),
-then drives u - v = +0.65 V in cycle 5 and -0.65 V in cycle 6, rests again in cycles 7 to 12,
-and stops after phase 1 of cycle 13. The held analyses start from cycle 12 (phase 2) and cycle 13
-(phase 1).
+then drives u - v = +0.65 V in cycle 5 and -0.65 V in cycle 6, rests again in cycles 7 to 16,
+and stops after phase 1 of cycle 17. The held analyses start from cycle 16 (phase 2) and cycle 17
+(phase 1). ``gain_y1.sp`` settles for 16 cycles at int1_loop's reltol of 1e-4 before its sweep.
 ``model_int2.sp`` drives integrator 2 as int2_loop does, with y1 at +50 mV through 250 ohm a side,
 and steps y2 by -0.2 V, +0.4 V, -0.4 V and +0.2 V in cycles 7 to 10, then rests until cycle 13.
 Integrator 2's output common mode needs about 12 cycles from reset, so its sequence is the
@@ -159,3 +159,16 @@ Body-deck defaults over the bench's parameters
 Outer threshold beyond the window
   At vcm - 10 mV comparator 1 (and 7) trips 46.8 mV beyond its tap at tt, outside the +-40 mV
   window, and the first flash deck failed the corner. The window now moves, as described above.
+
+Held common mode at ss_cold and ff_cold
+  Integrator 1's output common mode comes within a few millivolts of the 10 mV check at the cold
+  corners, and the bench stopped there. At ss_cold the steps of ``model_int1`` leave it about
+  35 mV low, and after 6 cycles of rest the noise run held phase 1 at 10.37 mV (7.04 mV in
+  phase 2). Running ``model_int1`` at reltol 1e-4 moved the settled point further, to 13.9 mV in
+  phase 1. With 10 cycles of rest at the configuration's reltol the noise run holds 3.0 mV and
+  6.1 mV. At ff_cold ``gain_y1`` held 11.81 mV after its 9 cycles at reltol 1e-3, and 11.26 mV
+  at 1e-4. On scratch copies of the deck at ff_cold, 12, 16 and 24 cycles gave 10.69 mV,
+  10.30 mV and 10.47 mV at reltol 1e-3, and 16 and 24 cycles gave 9.65 mV and 9.61 mV at 1e-4, against 9.72 mV in int1_loop, which settles 24 cycles at 1e-4. The
+  deck now settles 16 cycles at 1e-4, which costs about 35 CPU-seconds more a run. Integrator 1's
+  common mode at ff_cold stays within 0.4 mV of the check, which the CMFB work on the drawn block
+  is to widen.
