@@ -63,9 +63,7 @@ lh_cm hcm_l cm_ota 1n
 set num_threads=1
 
 * settle with the clock running
-* Gmin stepping fails at the first operating point and costs thousands of iterations before
-* source stepping finds it, so source stepping goes first.
-option gminsteps=0
+* Leave gmin stepping on. At reltol 1e-4 source stepping alone ends in NaN at ss_cold.
 tran 100p $&tstop 0 1n
 
 * settled values 0.5 ns before phase 2 ends

@@ -133,6 +133,19 @@ hold_pm_deg 72.892 and 72.901, ugf_mhz 351.86 in both and cm_err_mv 6.698 and 6.
 136 CPU-seconds. The order of elements and nodes changed and nothing else, so the differences
 are the scatter of reltol 1e-4. The int1_loop note gives every figure.
 
+Planted fault
+-------------
+
+``tests/faults/ladder_unit_length.patch`` types the lowest two-unit body of the ladder as
+158.7 um in place of 15.87 um, a slip of the decimal point that a designer can make, in a cell
+that stays schematic once integrator 1 is drawn inside the modulator. The string then has 32
+units in place of 14, the outer thresholds widen and the inner ones shrink, and the taps sit
+about 0.1 V above vcm. The faults check of ``signoff/gazrel.toml`` applies it to a copy and
+expects ``sndr`` to fail. At tt the patched copy gave the trip points -328.4, -96.6, -48.4, -0.3,
+48.4, 96.6 and 328.4 mV at vcm, ``sndr_db`` 53.78 dB and ``threshold_error`` 10.75 mV
+(``signoff sim signoff/gazrel.toml model --corner tt`` on a copy of commit 6660120 with the
+patch, run ``build/s/fault_tt``), against 63.04 dB and 1.15 mV without it.
+
 Failures
 --------
 
@@ -161,14 +174,24 @@ Outer threshold beyond the window
   window, and the first flash deck failed the corner. The window now moves, as described above.
 
 Held common mode at ss_cold and ff_cold
-  Integrator 1's output common mode comes within a few millivolts of the 10 mV check at the cold
+  Integrator 1's output common mode comes within a millivolt of the 10 mV check at both cold
   corners, and the bench stopped there. At ss_cold the steps of ``model_int1`` leave it about
   35 mV low, and after 6 cycles of rest the noise run held phase 1 at 10.37 mV (7.04 mV in
-  phase 2). Running ``model_int1`` at reltol 1e-4 moved the settled point further, to 13.9 mV in
-  phase 1. With 10 cycles of rest at the configuration's reltol the noise run holds 3.0 mV and
-  6.1 mV. At ff_cold ``gain_y1`` held 11.81 mV after its 9 cycles at reltol 1e-3, and 11.26 mV
-  at 1e-4. On scratch copies of the deck at ff_cold, 12, 16 and 24 cycles gave 10.69 mV,
-  10.30 mV and 10.47 mV at reltol 1e-3, and 16 and 24 cycles gave 9.65 mV and 9.61 mV at 1e-4, against 9.72 mV in int1_loop, which settles 24 cycles at 1e-4. The
-  deck now settles 16 cycles at 1e-4, which costs about 35 CPU-seconds more a run. Integrator 1's
-  common mode at ff_cold stays within 0.4 mV of the check, which the CMFB work on the drawn block
-  is to widen.
+  phase 2). The same deck at reltol 1e-4 gave 13.9 mV in phase 1. At ff_cold ``gain_y1`` held
+  11.81 mV after its 9 cycles at reltol 1e-3, and 11.26 mV at 1e-4. On scratch copies of that
+  deck at ff_cold, 12, 16 and 24 cycles gave 10.69 mV, 10.30 mV and 10.47 mV at reltol 1e-3, and
+  16 and 24 cycles gave 9.65 mV and 9.61 mV at 1e-4, against 9.72 mV in int1_loop, which settles
+  24 cycles at 1e-4. With 10 cycles of rest at reltol 1e-3, ``model_int1`` held 3.0 mV and 6.1 mV
+  at ss_cold but 10.02 mV at ff_cold. Both decks now run at int1_loop's tolerances, ``model_int1``
+  with 10 cycles of rest and ``gain_y1`` with 16 cycles of settling. The noise run then holds
+  5.15 mV and 9.82 mV (phases 2 and 1) at ss_cold and 9.54 mV and 9.22 mV at ff_cold
+  (``build/s/m4_ss_cold``, ``build/s/m4_ff_cold`` on commit 6660120). This costs about 40 and 35
+  CPU-seconds more a corner. Integrator 1's common mode is within 0.5 mV of the check at both
+  cold corners, which the CMFB work on the drawn block is to widen.
+
+First operating point of gain_y1 at reltol 1e-4
+  ``gain_y1`` started its transient with source stepping alone (``gminsteps=0``), because at
+  reltol 1e-3 gmin stepping had failed first and cost thousands of iterations. At 1e-4 source
+  stepping ended in NaN at ss_cold ("trouble with node ibias"). With gmin stepping left on, scratch
+  copies of the deck found the point at every corner and took 56 to 64 CPU-seconds, with held
+  common modes of 6.66, 3.44, 4.77 and 9.65 mV at tt, ss_cold, ss_hot and ff_cold.
