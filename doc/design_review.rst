@@ -6,7 +6,9 @@ twice more by reading the plan alone. Rows 23 to 30 come from a review of the fi
 modulator, which ran int1_step at three corners with its inner nodes saved, and from the work that
 followed. Rows 31 to 34 come from a review of the bootstrapped switch by a reviewer given only the
 specification and the block's plan, who simulated the block on its own. Rows 35 to 39 come from
-the start-up work and the drawing of integrator 1. Each row gives a case that failed on paper, how serious it
+the start-up work and the drawing of integrator 1. Rows 40 to 47 come from the review of the
+landed design after the model and the drawn integrator, and from the review of the revised plan
+that followed. Each row gives a case that failed on paper, how serious it
 is, what was changed, and the test or run that now covers it. "Pending" means the part that
 carries the fix is not built yet and the case stands in ``signoff/pending``.
 
@@ -52,16 +54,20 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - Random comparator offsets of 15 mV sigma cost 2.3 dB of SQNR at the 10th percentile, so a
        part meeting the offset limit could miss 58 dB.
      - serious
-     - The comparator is designed for 8 mV sigma. The model is to print SNDR with 15 mV sigma
-       offsets from 20 fixed seeds. See also row 19.
-     - ``comp_offset``; the model part is pending
+     - The comparator is designed for 8 mV sigma. The model bench prints the 10th percentile of
+       20 fixed seeds of random offsets at 15 mV and at comp_offset's measured sigma on the worse
+       simulated threshold set: 58.50 dB and 58.86 dB at ss_cold (``model`` on cfaad2f, run
+       ``m5_ss_cold``). See also row 19.
+     - ``comp_offset``; ``model`` (``sndr_offset15_p10_db``, ``sndr_offset_measured_p10_db``)
    * - 6
      - The worst-corner SNDR came from a model with one small-signal OTA gain, while y1 swings to
        +-0.17 V a side where the gain compresses.
      - serious
-     - The model is to take A(y1) from a DC sweep at each corner, and model and transistor SNDR
-       are to agree within 1.5 dB at typical.
-     - pending (the model is not built)
+     - The model bench and mod_dc take A(y1) and A(y2) from DC sweeps in each integrator's held
+       integration phase at each corner (``gain_y1``, ``gain_y2``), and mod_dc prints the gap
+       between the model's mean code and the transistors' (``model_gap_pct``, 0.68% FS at ff_cold
+       with vin = 0 on d6f583d).
+     - ``model`` (``sndr``), ``mod_dc`` (``model_agreement``)
    * - 7
      - About 600 MOSFETs at 300 time points a cycle made mod_sine alone up to two hours long.
      - serious
@@ -95,18 +101,21 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
    * - 11
      - The outer comparators move by up to twice a y2 common-mode error.
      - minor
-     - The model is to take thresholds at vcm +- 10 mV and use the worse.
-     - pending (the model)
+     - The model bench bisects the trip points at y2 common modes of vcm - 10 mV, vcm and
+       vcm + 10 mV, and the model gates ``sndr`` on the worst of the three sets. See row 46.
+     - ``model`` (``sndr``, ``threshold_error``)
    * - 12
      - With 50 fF units the thermal noise at 95 C left no room for the stretch SNDR.
      - minor
-     - 75 fF units, Cs1 = 525 fF a side.
-     - pending (the model's thermal figure)
+     - 75 fF units, Cs1 = 525 fF a side. The model bench's ``.noise`` estimate gives -75.5 dBFS at
+       ss_cold (run ``m5_ss_cold``) against the -70 dBFS of ``thermal_noise``.
+     - ``model`` (``thermal_noise``)
    * - 13
      - The supply current left out the DWA core, which d_cosim does not simulate.
      - minor
-     - Pending until the synthesized DWA runs at transistor level in the same bench.
-     - ``mod_dc`` (``idd_ma``), pending
+     - Pending until mod_dc also runs the routed DWA netlist at transistor level on its own
+       recorded codes. The DWA draws 0.060 mA at tt in its own bench (``make dwa_current``).
+     - ``mod_dc`` (``idd_ma``), ``dwa_supply_current`` in ``signoff/pending``
    * - 14
      - OTA2 at 45 dB gave an int2 error just over its budget.
      - minor
@@ -141,9 +150,11 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - The gated SNDR row uses nominal thresholds, so with 15 mV sigma offsets the modulator can
        miss 58 dB while every row passes.
      - serious
-     - The model's gated SNDR is to be the 10th percentile over fixed seeds with random offsets
-       at the sigma that comp_offset measures at that corner.
-     - pending (the model)
+     - The revised plan gates ``sndr`` on the simulated thresholds without mismatch (row 42) and
+       records the random offsets beside it: the 10th percentile of 20 fixed seeds at 15 mV and at
+       the sigma that comp_offset measures (row 5). At ss_cold these are 62.75 dB, 58.50 dB and
+       58.86 dB (run ``m5_ss_cold``).
+     - ``model`` (``sndr``, ``sndr_offset15_p10_db``, ``sndr_offset_measured_p10_db``)
    * - 20
      - An input within full scale but beyond the overload point can leave the modulator stuck
        until a reset that nothing requests.
@@ -308,3 +319,75 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - Open. The loop bench needs holds on those nodes, or another start, before the drawn cell
        can replace the schematic in ``signoff/gazrel.toml``.
      - ``int1_layout`` in ``signoff/pending``
+   * - 40
+     - The plan's ideal SQNR of 61.8 dB was one draw of a locked pattern. Without noise an exact
+       coherent tone reads 61.8 dB to 67.8 dB for amplitudes within 0.7% of each other, so the
+       test of the ideal loop compared two draws.
+     - minor
+     - The test compares the median of 20 fixed seeds with 1e-12 V^2 of dither with the plan's
+       63.3 dB within 0.5 dB. The median is 63.13 dB and the 10th percentile 61.82 dB (pytest
+       on cfaad2f).
+     - ``test_ideal_sqnr_matches_architecture``
+   * - 41
+     - One 1024-sample record of the ideal loop on mod_sine's settings reads 61.5 dB to 66.1 dB
+       with its start phase, so ``tran_sndr`` beside one model record cannot show a model error of
+       1 dB.
+     - serious
+     - The model bench runs the model on mod_sine's settings (1024 samples, tone bin 7, 16 cycles
+       after reset) with the corner's block figures for 20 fixed seeds of dither and prints the
+       10th and 90th percentiles of SNDR, third harmonic and the share of codes 0 and 7, the last
+       also for the ideal loop. mod_sine prints ``hd3_dbc`` and the share of each code.
+     - ``model`` (``band_*``, ``ideal_outer_share_*``), ``mod_sine``
+   * - 42
+     - The 4-input StrongARM drew its channel charge from y2 when its tail closed, and the outer
+       thresholds moved by -29, -12, -19 and +28 mV (comparators 1, 5, 6 and 7) at tt. The model
+       bench gave a threshold error of 46.8 mV and 56.81 dB at tt on 8e855d2.
+     - serious
+     - A static preamplifier, two NMOS pairs on their own tails cross-summed into rppd loads, ahead
+       of a two-input StrongARM, so that no channel forms on y2 or a tap at the clock edge. The
+       threshold error is 1.15, 2.98, 2.26 and 1.30 mV and ``sndr`` 62.93, 62.75, 60.35 and
+       63.04 dB at tt, ss_cold, ss_hot and ff_cold (doc/notes/model_bench.rst, doc/notes/flash.rst).
+     - ``threshold_error`` and ``sndr`` in ``model`` at every corner
+   * - 43
+     - ``doc/make_plots.py`` imports matplotlib, which the requirements did not install, so the
+       datasheet plots could not be made on a fresh machine.
+     - minor
+     - matplotlib is in ``requirements.txt``.
+     - the Python environment of ``.ci/run`` on a clean clone
+   * - 44
+     - The model bench's 14 threshold bisections, mod_dc's own block runs at every corner and a
+       fault on ``model_agreement`` would have raised the whole run to 320 to 360 CPU-minutes,
+       beyond what a 2-core machine finishes in 120 minutes.
+     - serious
+     - A CPU table of every bench (doc/notes/cpu_time.rst), bisections of 7 steps inside the model
+       bench, mod_dc's block runs cut to A(y1) and A(y2) and its settling to 10 cycles, and the
+       model fault aimed at ``sndr``. The whole run still costs more than the 219 CPU-minutes of
+       the run before this work (see the CPU table); the cheaper cycle is the next step.
+     - the CPU table, ``cpu_budget`` in ``signoff/pending``
+   * - 45
+     - A model fault cannot be shown while ``sndr`` fails without it, and once integrator 1 is
+       drawn inside the modulator a slip in one of its cells no longer reaches the simulated
+       netlist.
+     - minor
+     - The slip is in the ladder, which stays schematic: the lowest two-unit body typed ten times
+       too long (``tests/faults/ladder_unit_length.patch``). It gives 53.78 dB at tt against
+       62.93 dB without it, and it is a ``[[fault]]`` on ``sndr`` now that ``sndr`` passes at
+       every corner.
+     - the faults check of ``signoff/gazrel.toml``
+   * - 46
+     - A 4-input preamplifier with square-law pairs keeps the outer thresholds' sensitivity to
+       y2's common mode, about 21 mV for the 10 mV that the CMFB allows.
+     - minor
+     - Each preamplifier pair has its own tail and runs in weak inversion at the trip point, and
+       ``threshold_error`` is the worst over y2 common modes of vcm - 10 mV, vcm and vcm + 10 mV.
+       The worst trip points lie on the outer comparators at vcm - 10 mV.
+     - ``threshold_error`` in ``model``
+   * - 47
+     - Two independent 1024-sample records differ by more than 1.5 dB with a probability of about
+       0.44, so comparing one model record with mod_sine at four corners would flag a block
+       figure that is not missing.
+     - minor
+     - A block figure is sought only where mod_sine's SNDR falls outside the model's band (10th to
+       90th percentile of 20 seeds), or where its third harmonic or share of codes 0 and 7 differs
+       from the band.
+     - ``make corners`` against the ``band_*`` figures of ``model``

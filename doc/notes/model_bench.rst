@@ -133,6 +133,29 @@ hold_pm_deg 72.892 and 72.901, ugf_mhz 351.86 in both and cm_err_mv 6.698 and 6.
 136 CPU-seconds. The order of elements and nodes changed and nothing else, so the differences
 are the scatter of reltol 1e-4. The int1_loop note gives every figure.
 
+Results
+-------
+
+The table gives the bench at the four corners, ``signoff sim signoff/gazrel.toml model --corner C
+--out build/s/RUN``. The runs at tt, ss_hot and ff_cold are on commit 6660120, whose ``gain_y1``
+still started with source stepping, and the run at ss_cold is on commit cfaad2f. The CPU time is
+user plus system time of the whole bench, while other simulations loaded the machine.
+
+=========  ========  ===============  ========  ============
+corner     sndr_db   threshold_error  CPU s     run
+=========  ========  ===============  ========  ============
+tt         62.93     1.15 mV          210.5     ``m4_tt``
+ss_cold    62.75     2.98 mV          204.0     ``m5_ss_cold``
+ss_hot     60.35     2.26 mV          229.6     ``m4_ss_hot``
+ff_cold    63.04     1.30 mV          237.6     ``m4_ff_cold``
+=========  ========  ===============  ========  ============
+
+At ss_cold ``sndr_offset15_p10_db`` is 58.50 dB and ``sndr_offset_measured_p10_db`` 58.86 dB,
+``thermal_dbfs`` -75.5 dBFS and ``settling_dbfs`` -147.7 dBFS. Every corner takes more than the 3
+CPU-minutes of the plan, because ``model_int1`` (61 s at ss_cold) and ``gain_y1`` (50 s) run at
+int1_loop's tolerances for as many cycles as integrator 1's common mode needs (see the failures
+below).
+
 Planted fault
 -------------
 
@@ -144,7 +167,7 @@ about 0.1 V above vcm. The faults check of ``signoff/gazrel.toml`` applies it to
 expects ``sndr`` to fail. At tt the patched copy gave the trip points -328.4, -96.6, -48.4, -0.3,
 48.4, 96.6 and 328.4 mV at vcm, ``sndr_db`` 53.78 dB and ``threshold_error`` 10.75 mV
 (``signoff sim signoff/gazrel.toml model --corner tt`` on a copy of commit 6660120 with the
-patch, run ``build/s/fault_tt``), against 63.04 dB and 1.15 mV without it.
+patch, run ``build/s/fault_tt``), against 62.93 dB and 1.15 mV without it (run ``build/s/m4_tt``).
 
 Failures
 --------

@@ -97,6 +97,7 @@ unchanged (`signoff/gazrel.limits.toml`) and adds the project's own rows:
 | `clock_gap` | shortest non-overlap, with the DAC gates counted in phase 2 | at least 150 ps |
 | `clock_lead` | lead of the early phases when they open | at least 100 ps |
 | `clock_window` | integration window of phase 2 | at least 6.7 ns |
+| `threshold_error` | model bench: largest distance of a flash trip point from its tap, driven by OTA2 in hold, over y2 common modes of vcm - 10 mV, vcm and vcm + 10 mV, no mismatch | at most 5 mV |
 
 The three clock rows hold at 49, 50 and 51% clock duty, because the datasheet allows 50 +- 1%.
 
@@ -111,8 +112,21 @@ netlist with its parallel fingers merged, which the whole modulator will simulat
 more CPU time than the schematic, against 32% to 38% for Magic's netlist
 (`doc/notes/cpu_time.rst`).
 
-Two faults are planted. `tests/faults/clkgen_no_replica.patch` starts phase 1 from the p2 line
+The rows `sndr`, `sndr_stretch` and `thermal_noise` come from the model bench (`model`,
+`doc/notes/model_bench.rst`). At each corner it simulates both integrators in their own loops for
+the slew rate, loop unity gain and switch time constants, a `.noise` estimate of the kT/C noise,
+the seven trip points of the flash at three y2 common modes, and the gain of OTA1 and OTA2
+against their outputs, then runs the model on those figures. `sndr` is the worst of the three
+simulated threshold sets. Beside it the bench prints the 10th percentile of 20 seeds of random
+comparator offsets (at 15 mV and at the sigma that comp_offset measured) and the model's band
+for mod_sine's record (10th and 90th percentiles of SNDR, third harmonic and the share of codes 0
+and 7). `mod_dc` runs the same gain decks and the model's mean code at its own input, and prints
+`model_gap_pct` for `model_agreement`.
+
+Four faults are planted. `tests/faults/clkgen_no_replica.patch` starts phase 1 from the p2 line
 instead of the DAC-gate replica, and `clock_gap` must catch it.
+`tests/faults/ladder_unit_length.patch` types one two-unit body of the threshold ladder ten times
+too long, and `sndr` must catch it through the model bench.
 `tests/faults/int1_unit_gap.patch` packs the capacitor units of integrator 1 too close, and DRC
 must catch it.
 
@@ -137,7 +151,7 @@ modulo 8, must be caught by `dwa_tb`.
 | `doc/datasheet.rst` | datasheet, with `doc/make_datasheet.py` (results table) and `doc/make_plots.py` (plots in `doc/plots/`) |
 | `spice/dwa_cosim.v`, `spice/dwa_cosim.sp` | d_cosim wrapper and its bridges |
 | `benches/` | ngspice testbenches, one a figure group |
-| `measure/` | code, spectrum, start-up and OTA gain measurements of the bench records, the runner of the command benches, and the mod_dc command bench |
+| `measure/` | code, spectrum, start-up and OTA gain measurements of the bench records, the runner of the command benches, and the mod_dc and model command benches |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `mk/` | make fragments: the DWA library, and the configurations of `make typ`, `make corners` and `make crossings` |
 | `tests/` | unit tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
