@@ -99,8 +99,8 @@ set own = $&own_index
 set other = $&other_index
 
 * bracket y2 around the nominal threshold
-* The bracket is wide because kickback from the other comparators moves each trip point
-* by tens of millivolts.
+* The bracket is wide enough for the 4-input comparators of the first flash, whose kickback
+* moved trip points by tens of millivolts. The preamplified flash moves them by less than 1 mV.
 let nominal = 0.1*(c_comp - 4)
 let low = nominal - 0.2
 let high = nominal + 0.2

@@ -8,7 +8,9 @@ followed. Rows 31 to 34 come from a review of the bootstrapped switch by a revie
 specification and the block's plan, who simulated the block on its own. Rows 35 to 39 come from
 the start-up work and the drawing of integrator 1. Rows 40 to 47 come from the review of the
 landed design after the model and the drawn integrator, and from the review of the revised plan
-that followed. Each row gives a case that failed on paper, how serious it
+that followed. Rows 48 to 56 come from a review of the preamplified flash by a reviewer given only
+the specification and the block's plan, who simulated the flash on its own, and row 57 from the
+first whole-modulator runs with it. Each row gives a case that failed on paper, how serious it
 is, what was changed, and the test or run that now covers it. "Pending" means the part that
 carries the fix is not built yet and the case stands in ``signoff/pending``.
 
@@ -391,3 +393,77 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
        90th percentile of 20 seeds), or where its third harmonic or share of codes 0 and 7 differs
        from the band.
      - ``make corners`` against the ``band_*`` figures of ``model``
+   * - 48
+     - The latch precharged only its outputs, so its inner drains kept a charge set by the previous
+       decision. After a 0.3 V step of y2 the next trip point of comparator 4 moved by up to
+       10.7 mV at every corner, twice the 5 mV that the plan gives kickback, and no bench makes two
+       decisions in a row.
+     - serious
+     - Two PMOS precharge the inner drains as well. On the reviewer's copy the memory fell to
+       0.12 mV at tt and the delay at 2 mV rose by 5 ps to 19 ps.
+     - ``threshold_error`` and the delays in ``model``; a two-decision bench is pending
+       (``comparator_memory`` in ``signoff/pending``)
+   * - 49
+     - q rises through the 0.3 um keeper alone, so the delay grows by about 16 ps a femtofarad of
+       load. At ss_cold with 2 mV it is 801 ps on the 1 fF of the benches, 955 ps on 10 fF and
+       1123 ps on 20 fF, against the 1.0 ns of the timing budget, while a DWA input pin is
+       2.7 fF to 5.3 fF before wiring.
+     - serious
+     - Open. A complementary pull-up on each side gave 935 ps on 20 fF on the reviewer's copy.
+       The benches are to load q with the DWA pin and an estimated wire first.
+     - ``comparator_q_load`` in ``signoff/pending``
+   * - 50
+     - The shortest delay at ff_cold with a large input is 169.5 ps with the bench clock, 175 ps
+       with clk_cmp from clkgen and 156 ps with an ideal 30 ps edge, against the 150 ps that the
+       DWA hold needs.
+     - minor
+     - None yet. The figure is to be rechecked with the real q load of row 49.
+     - the delay table of doc/notes/flash.rst
+   * - 51
+     - At ff_cold with +-0.5 V on y2, set and reset overshoot to 1.407 V and the latch outputs to
+       1.371 V for tens of picoseconds at the clock edges, beyond the 1.32 V rating.
+     - minor
+     - Open. The figures are to be set against the kit's rule for transients.
+     - ``comparator_overshoot`` in ``signoff/pending``
+   * - 52
+     - The regeneration time constant is about 130 ps at ss_cold, so a decision within about
+       0.2 uV of a threshold (about 4e-6 of the decisions near one) would miss phase 2.
+     - minor
+     - None. A late decision costs one element for one cycle.
+     - reasoned from the reviewer's delay runs
+   * - 53
+     - The set-reset latches have no defined state from power-up to the first decision: the
+       operating point leaves q = qb = 0.58 V at tt, the seven comparators then draw 165 uA
+       against 126 uA, and the first dout after reset is not defined.
+     - minor
+     - Open. The latches can be cleared by rstb, or the datasheet says that the first code after
+       reset is not defined.
+     - ``comparator_power_up`` in ``signoff/pending``
+   * - 54
+     - The two preamplifier tails of the outer comparators carry 5.8 uA and 6.9 uA at ss_cold, so
+       their thresholds move by 0.10 mV to 0.14 mV for each millivolt of y2 common mode, while the
+       comment claimed that a common-mode step leaves the threshold in place.
+     - minor
+     - The comment now says so. ``threshold_error`` covers y2 common modes of vcm +- 10 mV.
+     - ``threshold_error`` in ``model``
+   * - 55
+     - The bias cell draws 41 uA from vdd with the new comparator line, against its 40 uA budget.
+     - minor
+     - Open.
+     - ``bias_current`` in ``signoff/pending``
+   * - 56
+     - comp_offset said that kickback moves trip points by tens of millivolts, where the reviewer
+       measured at most 0.45 mV, and it reads q alone 1.5 ns after the clock edge.
+     - minor
+     - The comment is corrected. The reviewer found that reading q alone does not bias the
+       result for this comparator, whose slowest decision took 1.28 ns at 50 uV. It is to read q
+       and qb as model_flash does if the comparator becomes slower.
+     - ``comp_offset``
+   * - 57
+     - With the preamplified flash the whole modulator stopped at code 7 at ss_cold and ff_cold
+       with vin = +0.2 V, because d_cosim lost sel changes when two thermometer bits reached it
+       at different times within one analog step, and the loop ran on a stale sel.
+     - serious
+     - The bridges take the thermometer into flip-flops 1.0 ns after clk_cmp, so that all bits
+       reach the logic at one instant (doc/notes/dwa_cosim_sampling.rst).
+     - ``mod_dc`` at ss_cold and ff_cold

@@ -4,8 +4,10 @@
 
 * preamplifier
 * Each pair compares one side of y2 with its own tap and runs on its own tail, so at the trip point
-* both pairs sit balanced in weak inversion with the same gm. A common-mode step on y2 then moves
-* both pairs alike and leaves the threshold in place, and the latch kick stops at the loads.
+* both pairs sit balanced in weak inversion with nearly the same gm. A common-mode step on y2 then
+* moves both pairs alike, and the latch kick stops at the loads. On the outer comparators the low
+* pair's tail has little drain voltage and carries less, so their thresholds still move by about
+* a tenth of a y2 common-mode step.
 xtail_p src_p bias vss vss sg13_lv_nmos w=8u l=2u ; 8 uA, long against the drain swing of the low pair at ss_cold
 xtail_n src_n bias vss vss sg13_lv_nmos w=8u l=2u ; as xtail_p
 xpre_inp pre_b inp src_p vss sg13_lv_nmos w=8u l=0.35u ; weak inversion down to 0.45 V gates at ss_cold
@@ -27,8 +29,12 @@ xlp_a out_a out_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlp_b out_b out_a vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * precharge
+* The inner drains are precharged too. Left floating, they kept a charge set by the previous
+* y2, and a decision near the trip point after a 0.3 V step moved by up to 10.7 mV.
 xpch_a out_a clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpch_b out_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpch_da drain_a clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpch_db drain_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output buffers
 * The latch outputs see only these inverters. A set-reset latch hung directly on them loads the

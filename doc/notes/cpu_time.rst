@@ -320,6 +320,31 @@ by about 5% with any change of the flash that alters the code sequence, and the 
 iteration is the steadier guide. At the 206 CPU-minutes that the four whole-modulator benches
 took in the CI run of the first table, 12% to 16% more is 25 to 33 CPU-minutes.
 
+Sampled thermometer and precharged latch drains
+-----------------------------------------------
+
+Two later changes add edges and devices: the DWA bridges take the thermometer into seven XSPICE
+flip-flops on a comparator clock delayed by 0.9 ns (doc/notes/dwa_cosim_sampling.rst), and each
+comparator gets two PMOS that precharge the inner drains of its latch (14 MOSFETs, 558 in all).
+The 8-cycle decks are those of the previous section's method, made from the run folder of
+``signoff sim signoff/gazrel.toml mod_dc --corner tt --at vin=0.2`` on 636fee7 with vin set to 0
+in the header: the bridges as on 636fee7, the sampling bridges, and the sampling bridges with
+the precharged comparator. Each pair of runs shared the machine with five mod_dc runs and the
+other pair, so the times carry the load.
+
+==============================  =======  ======  ========  ========  ==========
+deck                            MOSFETs  time s  accepted  rejected  iterations
+==============================  =======  ======  ========  ========  ==========
+636fee7                         544      25.8    1227      396       6538
+sampled thermometer             544      24.6    1159      401       6397
+sampled thermometer (again)     544      24.1    1159      401       6397
+and precharged latch drains     558      24.1    1154      394       6199
+==============================  =======  ======  ========  ========  ==========
+
+The first two rows ran side by side, and so did the last two. The sampling removes the
+thermometer events that fell between the clock edges and saves 2% of the iterations, and the
+precharged drains save another 3%, so a cycle costs no more than before either change.
+
 Working commits
 ---------------
 

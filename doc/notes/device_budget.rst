@@ -1,8 +1,8 @@
 Device budget of the whole modulator
 ====================================
 
-The whole modulator has 544 MOSFETs and 23 rppd resistors, against a budget of 400 MOSFETs,
-counted in the subcircuits of the netlist of commit e7d6a42. The budget is not met. An rppd is
+The whole modulator has 558 MOSFETs and 23 rppd resistors, against a budget of 400 MOSFETs,
+counted in the subcircuits of the netlist with the precharged latch drains. The budget is not met. An rppd is
 an r3_cmc device and costs about as much as a MOSFET in every Newton iteration, so the table
 counts both.
 
@@ -11,14 +11,18 @@ block         MOSFETs  rppd  note
 ============  =======  ====  ============================================================
 int1          113            27 OTA1, 14 CMFB, 2 bootstraps of 9, 54 switches, inverter, dummy
 int2          111            27 OTA2, 14 CMFB, 2 bootstraps of 9, 52 switches and inverter
-comparator    7 x 25   7 x 2 preamplifier tails 2, pairs 4, loads 2 rppd, latch tail and
-                             pair 3, latch 4, precharge 2, buffers 4, SR 6
+comparator    7 x 27   7 x 2 preamplifier tails 2, pairs 4, loads 2 rppd, latch tail and
+                             pair 3, latch 4, precharge 4, buffers 4, SR 6
 dacdrv        84             static NAND and NOR gates and inverters, 12 an element
 clkgen        50
 bias          11       1     the comparator tail line adds 2
 ladder                 8     one rppd for each two units between taps
-total         544      23
+total         558      23
 ============  =======  ====  ============================================================
+
+On commit e7d6a42 the comparator had 25 MOSFETs and the modulator 544. The two PMOS that
+precharge the inner drains of the latch came with the review of the flash (doc/design_review.rst,
+row 48).
 
 With the 4-input StrongARM of the first cut the count was 514 MOSFETs (commit 5161ae6)
 and 15 rppd, with 21 MOSFETs a comparator and 14 rppd in the ladder. The flash note gives the

@@ -129,6 +129,18 @@ The gain of the preamplifier at the trip point is 3.3 at tt, 3.6 at ss_cold, 2.7
 3.9 at ff_cold, from a DC sweep of y2 by +-2 mV about the thresholds of comparators 4 and 7 in a
 second scratch deck with the same sources (``build/try/delay/gain_body.sp``).
 
+Review
+------
+
+A reviewer given only the specification and the block's plan simulated the flash on its own
+(doc/design_review.rst, rows 48 to 56). The latch then precharged only its outputs, and its inner
+drains kept a charge set by the previous decision: after a 0.3 V step of y2 the next trip point
+of comparator 4 moved by up to 10.7 mV at every corner. Two PMOS now precharge the inner drains
+as well. On the reviewer's copy this cut the memory to 0.12 mV at tt and added 5 ps to 19 ps to
+the delay at 2 mV. The figures above are from before this change, and the CI run gives
+``threshold_error`` with it. The delay on a realistic q load, the overshoot at ff_cold and the
+state of the set-reset latches before the first decision stay open (``signoff/pending``).
+
 Before this change
 ------------------
 
@@ -173,12 +185,8 @@ Decision read from q alone
 Open points
 -----------
 
-The model bench stops at two corners in block runs that the flash does not take part in, with
-the same figures before and after this change.
-
-- At ss_cold, ``model_int1`` holds phase 2 with OTA1's output common mode 16.8 mV from vcm and
-  the summing nodes 14.1 mV off, against its 10 mV check (``build/s/model_ss_cold2``, and the
-  same run with the bias cell of 122dba9 in ``build/try/int1_before_ssc``).
-- At ff_cold, ``gain_y1`` stops with "the held operating point is more than 10 mV from where it
-  should be", with y1 at 0.6126 V and 0.6110 V and the CMFB line at 0.3415 V, with either bias
-  cell (``build/try/gy1_before_ff``, ``build/try/gy1_after_ff``).
+The model bench stopped at ss_cold and ff_cold in block runs that the flash does not take part
+in, on integrator 1's output common mode. The model bench note gives the cause and the fix, and
+the bench now runs at the four corners. The whole modulator with this flash first stopped at
+code 7 at the cold corners through lost sel changes in the DWA cosimulation
+(doc/notes/dwa_cosim_sampling.rst).
