@@ -112,13 +112,16 @@ if comp < 0.5
   quit 0
 end
 
-* Each run stops 0.8 ns after the clock edge. In the runs checked at tt the output latch crossed
-* half the supply 0.25 ns to 0.4 ns after the edge. A run whose q and qb are not each within a
-* quarter of the supply of opposite rails by then, as near the trip point at ss_cold and ss_hot,
-* runs again to 3 ns, and one still undecided fails. Note that q alone is not enough, because q
-* rises only after qb has fallen, and a latch caught between the two reads as low. Steps are at most 50 ps, and the regeneration sets its own shorter steps. Seven bisection steps over +-40 mV
-* leave a bracket of 0.625 mV. A trip point outside the window moves the window by 80 mV, at most
-* twice, so that an error beyond 40 mV is measured rather than clipped.
+* Each run stops 0.8 ns after the clock edge, with steps of at most 20 ps. Steps of 50 ps let the
+* regeneration stop with "timestep too small", as it did for comparator 4 at ff_cold once the
+* latch drains were precharged. In the runs checked at tt the output latch crossed half the
+* supply 0.25 ns to 0.4 ns after the edge. A run whose q and qb are not each within a quarter of
+* the supply of opposite rails by then, as near the trip point at ss_cold and ss_hot, runs again
+* to 3 ns with steps of at most 10 ps, and one still undecided fails. Note that q alone is not
+* enough, because q rises only after qb has fallen, and a latch caught between the two reads as
+* low. Seven bisection steps over +-40 mV leave a bracket of 0.625 mV. A trip point outside the
+* window moves the window by 80 mV, at most twice, so that an error beyond 40 mV is measured
+* rather than clipped.
 set own = "$&comp"
 let other_index = 8 - comp
 set other = "$&other_index"
@@ -149,14 +152,14 @@ foreach index 1 2 3
     while step < 7
       let middle = (below + above)/2
       alter vtarget dc = $&middle
-      tran 10p $&tstop 0 50p
+      tran 10p $&tstop 0 20p
       let decision = v(q$own)[length(v(q$own)) - 1]
       let complement = v(qb$own)[length(v(qb$own)) - 1]
       let settled = abs(decision - half) gt 0.25*vhigh and abs(complement - half) gt 0.25*vhigh and (decision - half)*(complement - half) lt 0
       if settled < 0.5
         echo "comparator $own, $level common mode, step $&step: undecided at $&tstop s, run again to $&tlong s"
         destroy all
-        tran 10p $&tlong 0 50p
+        tran 2p $&tlong 0 10p
         let decision = v(q$own)[length(v(q$own)) - 1]
         let complement = v(qb$own)[length(v(qb$own)) - 1]
         let settled = abs(decision - half) gt 0.25*vhigh and abs(complement - half) gt 0.25*vhigh and (decision - half)*(complement - half) lt 0

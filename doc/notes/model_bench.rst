@@ -136,25 +136,28 @@ are the scatter of reltol 1e-4. The int1_loop note gives every figure.
 Results
 -------
 
-The table gives the bench at the four corners, ``signoff sim signoff/gazrel.toml model --corner C
---out build/s/RUN``. The runs at tt, ss_hot and ff_cold are on commit 6660120, whose ``gain_y1``
-still started with source stepping, and the run at ss_cold is on commit cfaad2f. The CPU time is
-user plus system time of the whole bench, while other simulations loaded the machine.
+The table gives the bench at the four corners with the precharged latch drains. The figures at
+tt, ss_cold and ss_hot come from the CI run of ``.ci/run`` on a clean clone of b5bbac2, and those
+at ff_cold, where that run stopped in a flash run (see the failures below), from
+``signoff sim signoff/gazrel.toml model --corner ff_cold --out build/s/r_ff_cold`` with the
+shorter flash steps, which gave the same figures as the CI run at the other three corners. The CPU
+time is the sum of the block runs that the bench prints. The later runs took 35% to 80% more on
+the same deck, so the machine's speed varies.
 
-=========  ========  ===============  ========  ============
-corner     sndr_db   threshold_error  CPU s     run
-=========  ========  ===============  ========  ============
-tt         62.93     1.15 mV          210.5     ``m4_tt``
-ss_cold    62.75     2.98 mV          204.0     ``m5_ss_cold``
-ss_hot     60.35     2.26 mV          229.6     ``m4_ss_hot``
-ff_cold    63.04     1.30 mV          237.6     ``m4_ff_cold``
-=========  ========  ===============  ========  ============
+=========  ========  ===============  =============  ===========  ========
+corner     sndr_db   threshold_error  offset15 p10   thermal      CPU s
+=========  ========  ===============  =============  ===========  ========
+tt         63.01     1.78 mV          58.90 dB       -74.0 dBFS   197
+ss_cold    62.76     1.73 mV          58.64 dB       -75.5 dBFS   224
+ss_hot     60.27     2.26 mV          56.51 dB       -73.6 dBFS   213
+ff_cold    63.04     1.30 mV          58.65 dB       -74.2 dBFS   305
+=========  ========  ===============  =============  ===========  ========
 
-At ss_cold ``sndr_offset15_p10_db`` is 58.50 dB and ``sndr_offset_measured_p10_db`` 58.86 dB,
-``thermal_dbfs`` -75.5 dBFS and ``settling_dbfs`` -147.7 dBFS. Every corner takes more than the 3
-CPU-minutes of the plan, because ``model_int1`` (61 s at ss_cold) and ``gain_y1`` (50 s) run at
-int1_loop's tolerances for as many cycles as integrator 1's common mode needs (see the failures
-below).
+The model's band for mod_sine at tt is 62.44 dB to 65.82 dB of SNDR, -78.9 dBc to -70.3 dBc of
+third harmonic and 0.125 to 0.144 of codes 0 and 7 (0.140 to 0.151 in the ideal loop). mod_sine in
+the same CI run gave 62.82 dB, -77.7 dBc and 0.141, each inside the band. Every corner takes more
+than the 3 CPU-minutes of the plan, because ``model_int1`` and ``gain_y1`` run at int1_loop's
+tolerances for as many cycles as integrator 1's common mode needs (see the failures below).
 
 Planted fault
 -------------
@@ -167,7 +170,7 @@ about 0.1 V above vcm. The faults check of ``signoff/gazrel.toml`` applies it to
 expects ``sndr`` to fail. At tt the patched copy gave the trip points -328.4, -96.6, -48.4, -0.3,
 48.4, 96.6 and 328.4 mV at vcm, ``sndr_db`` 53.78 dB and ``threshold_error`` 10.75 mV
 (``signoff sim signoff/gazrel.toml model --corner tt`` on a copy of commit 6660120 with the
-patch, run ``build/s/fault_tt``), against 62.93 dB and 1.15 mV without it (run ``build/s/m4_tt``).
+patch, run ``build/s/fault_tt``), against 62.93 dB and 1.15 mV without it (run ``build/s/m4_tt``), both before the latch drains were precharged.
 
 Failures
 --------
@@ -218,3 +221,12 @@ First operating point of gain_y1 at reltol 1e-4
   stepping ended in NaN at ss_cold ("trouble with node ibias"). With gmin stepping left on, scratch
   copies of the deck found the point at every corner and took 56 to 64 CPU-seconds, with held
   common modes of 6.66, 3.44, 4.77 and 9.65 mV at tt, ss_cold, ss_hot and ff_cold.
+
+Timestep too small in a flash run at ff_cold
+  In the CI run on b5bbac2, after the latch drains were precharged, the run of comparator 4 at
+  ff_cold stopped with "timestep too small" 0.38 ns into the third bisection step at vcm, and
+  again at the same instant when the step ran again to 3 ns, so the bench gave no figure at that
+  corner. On a copy of that deck, the same steps with a largest step of 20 ps in the first run,
+  or of 10 ps in the second, decided every step, at 8.3 CPU-seconds against 7.4 for the deck that
+  stopped (``build/try/f4``). The first run now takes steps of at most 20 ps and the second of at
+  most 10 ps.

@@ -131,7 +131,9 @@ too long, and `sndr` must catch it through the model bench.
 must catch it.
 
 The DWA core is simulated as zero-delay RTL with estimated path delays in its bridges (see
-`spice/dwa_cosim.sp`). The routed netlist's slow-corner delays made the loop lose its feedback in
+`spice/dwa_cosim.sp`). The bridges hand the thermometer code to the RTL once a cycle, 1.0 ns after
+clk_cmp, because d_cosim loses output changes when input bits reach it apart within one analog
+step (`doc/notes/dwa_cosim_sampling.rst`). The routed netlist's slow-corner delays made the loop lose its feedback in
 the CI run on 47fc330, so they are not used yet (`doc/notes/dwa_cosim_delays.rst`). The RTL draws no supply current in `mod_dc`. Its routed
 netlist draws 0.060 mA at tt at transistor level (`make dwa_current` on ce9911e), so the whole supply current
 is about 1.01 mA. `dwa_tb` (self-checking testbench), `dwa_reset` (Icarus reset test, RTL and gate
