@@ -117,7 +117,7 @@ end
 * latch drains were precharged. In the runs checked at tt the output latch crossed half the
 * supply 0.25 ns to 0.4 ns after the edge. A run whose q and qb are not each within a quarter of
 * the supply of opposite rails by then, as near the trip point at ss_cold and ss_hot, runs again
-* to 3 ns with steps of at most 10 ps, and one still undecided fails. Note that q alone is not
+* to 3 ns, and one still undecided fails. Note that q alone is not
 * enough, because q rises only after qb has fallen, and a latch caught between the two reads as
 * low. Seven bisection steps over +-40 mV leave a bracket of 0.625 mV. A trip point outside the
 * window moves the window by 80 mV, at most twice, so that an error beyond 40 mV is measured
@@ -159,7 +159,7 @@ foreach index 1 2 3
       if settled < 0.5
         echo "comparator $own, $level common mode, step $&step: undecided at $&tstop s, run again to $&tlong s"
         destroy all
-        tran 2p $&tlong 0 10p
+        tran 10p $&tlong 0 20p
         let decision = v(q$own)[length(v(q$own)) - 1]
         let complement = v(qb$own)[length(v(qb$own)) - 1]
         let settled = abs(decision - half) gt 0.25*vhigh and abs(complement - half) gt 0.25*vhigh and (decision - half)*(complement - half) lt 0

@@ -47,6 +47,33 @@ four whole-modulator benches take 206 of the 248 CPU-minutes, so only a cheaper 
 whole-modulator cycles can pay for what the model bench, mod_dc's block runs and a larger flash
 add.
 
+CPU after the model bench and the preamplified flash
+----------------------------------------------------
+
+The fresh-clone ``.ci/run`` on b5bbac2, with the model bench, mod_dc's block runs, the model
+fault, the preamplified flash and the sampled thermometer, took 303.4 CPU-minutes (18154 s user,
+53 s system) and 73.5 minutes of wall time on 8 cores, timed with ``/usr/bin/time`` around
+``.ci/run`` with an empty HOME, with nothing else running for most of it. It ended SIGNOFF FAIL
+because the model bench stopped at ff_cold in a flash run (see the model bench note). Its own
+logs give the CPU of two benches. The others were not timed one by one in this run.
+
+====================================================  ====  =======
+part of the run                                        runs  CPU min
+====================================================  ====  =======
+mod_dc transients, 3 inputs at 4 corners               12    100.6
+mod_dc gain sweeps (gain_y1, gain_y2)                  12    18.8
+model bench block runs, tt, ss_cold and ss_hot         3     10.6
+model bench at ff_cold, up to the stopped flash run    1     1.9
+the rest of ``.ci/run``                                      171.5
+whole ``.ci/run``                                            303.4
+====================================================  ====  =======
+
+Against the 248.4 CPU-minutes of the run on bd51352 (219 on quiet cores), the model bench, the
+gain sweeps, the model fault and the preamplified flash, whose cycle costs about 16% more,
+outweigh what the shorter settling of mod_dc saved (10 cycles in place of 32). The whole run
+misses the 219 CPU-minutes that this work was to keep, and the 200 CPU-minutes of the next step.
+The CI run on the commit that follows is recorded in the next section.
+
 Solver settings of the modulator decks
 --------------------------------------
 

@@ -228,5 +228,7 @@ Timestep too small in a flash run at ff_cold
   again at the same instant when the step ran again to 3 ns, so the bench gave no figure at that
   corner. On a copy of that deck, the same steps with a largest step of 20 ps in the first run,
   or of 10 ps in the second, decided every step, at 8.3 CPU-seconds against 7.4 for the deck that
-  stopped (``build/try/f4``). The first run now takes steps of at most 20 ps and the second of at
-  most 10 ps.
+  stopped (``build/try/f4``). Both runs now take steps of at most 20 ps. With 10 ps in the second
+  run, the CI run on 7b18c89 spent 24 CPU-seconds on a comparator at ss_hot, where many steps run
+  again, and signoff stopped the bench at its 8-minute limit after its last block run; the limit
+  is now 15 minutes.

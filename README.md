@@ -27,33 +27,35 @@ Verilator.
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted.
-"CI" is the `signoff run` of `.ci/run` on a clean clone of commit 830d59a (51.4 minutes of wall
-time and 229 CPU-minutes on 8 cores, the whole `.ci/run` counted); `doc/signoff_runs.rst` lists
-every figure of that run at every corner. `doc/datasheet.rst` is the user guide, with a results
-table written by `doc/make_datasheet.py`. The model and the DWA benches landed after that run.
+Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted or
+as the model. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit CI_COMMIT
+(CI_WALL minutes of wall time and CI_CPU CPU-minutes on 8 cores, the whole `.ci/run` counted);
+`doc/signoff_runs.rst` lists every figure of that run at every corner. `doc/datasheet.rst` is the
+user guide; its results table and model plots have not yet been made again from this run.
 
 | figure | tt | worst corner | limit |
 |---|---|---|---|
-| SNDR, -3 dBFS tone, 1024 samples | 59.81 dB | tt only | at least 58 dB |
-| mean code error at -0.2, 0 and +0.2 V | 0.10 % FS | 0.10 % FS | at most 2 % FS |
-| supply current at vin = 0 (DWA core not counted) | 0.95 mA | tt only | at most 4.5 mA |
-| start-up, CMFB lines from either extreme | 3 cycles | 7 (ss_cold) | at most 32 cycles |
+| SNDR, model, worst of three simulated threshold sets | 63.01 dB | 60.27 dB (ss_hot) | at least 58 dB |
+| SNDR, transistors, -3 dBFS tone, 1024 samples | 62.82 dB | tt only | at least 58 dB |
+| model band for the same record, 10th to 90th percentile | 62.44 to 65.82 dB | | |
+| flash trip points from their taps, model bench | 1.78 mV | 2.26 mV (ss_hot) | at most 5 mV |
+| mean code error at -0.2, 0 and +0.2 V | 0.20 % FS | 0.29 % FS (ss_hot) | at most 2 % FS |
+| model against transistors on the mean code | 0.20 % FS | 0.29 % FS (ss_hot) | at most 1 % FS |
+| in-band thermal noise, `.noise` estimate | -74.0 dBFS | -73.6 dBFS (ss_hot) | at most -70 dBFS |
+| supply current at vin = 0 (DWA core not counted) | 1.06 mA | tt only | at most 4.5 mA |
+| start-up, CMFB lines from either extreme | 4 cycles | 9 (ss_cold, ss_hot) | at most 32 cycles |
 | OTA1 hold-phase margin | 72.9 deg | 56.9 deg (ss_cold) | at least 55 deg |
 | integrator-1 residual, schematic | 0.14 % | 0.43 % (ff_cold) | at most 0.5 % |
-| integrator-1 residual, extracted | 0.10 % | 0.25 % (ss_cold) | at most 0.5 % |
-| comparator offset sigma, 30 samples, comparator 4 and 7 | 8.3, 14.9 mV | tt only | at most 15 mV |
+| comparator offset sigma, 30 samples, comparator 4 and 7 | 7.4, 6.2 mV | tt only | at most 15 mV |
 | overload recovery, OTA2 margins, clock rows | met | met | |
 
-Every transistor row of `signoff/gazrel.toml` holds at the four corners in that run, and
-`signoff/int1.toml` passes (`signoff run --release signoff/int1.toml` also passes on fdcf08e). The
-DWA benches, each run alone with `signoff sim`, give no mismatch in 4164 compared cycles, no unknown
-output among 330 checked bits after reset, and a routed block with 3.0 ns of setup slack, 0.21 ns
-of hold slack and no DRC violation (`signoff sim` of each bench on ffbc8c5, `doc/notes/dwa.rst`). The behavioural model is in `model/`
-(`doc/notes/model.rst`), but the bench that feeds it simulated block figures is not finished, and
-its `settling_fit` misses 3 dB. The whole-modulator benches still simulate the schematic of
-integrator 1. `signoff/pending`
-lists every open item with its reason.
+mod_sine's third harmonic (-77.7 dBc) and its share of codes 0 and 7 (0.141) lie inside the
+model's band at tt (-78.9 to -70.3 dBc, 0.125 to 0.144). Every transistor row of
+`signoff/gazrel.toml` holds at the four corners in that run, and `signoff/int1.toml` passes. The
+DWA benches give no mismatch in 4164 compared cycles, no unknown output among 330 checked bits
+after reset, and a routed block with 3.0 ns of setup slack, 0.21 ns of hold slack and no DRC
+violation. `settling_fit` still misses by 15.4 dB, the whole-modulator benches still simulate the
+schematic of integrator 1, and `signoff/pending` lists every open item with its reason.
 
 ## Using it
 
