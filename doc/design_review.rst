@@ -363,8 +363,9 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - serious
      - A CPU table of every bench (doc/notes/cpu_time.rst), bisections of 7 steps inside the model
        bench, mod_dc's block runs cut to A(y1) and A(y2) and its settling to 10 cycles, and the
-       model fault aimed at ``sndr``. The whole run still costs more than the 219 CPU-minutes of
-       the run before this work (see the CPU table); the cheaper cycle is the next step.
+       model fault aimed at ``sndr``. The CI run on b5bbac2 still took 303.4 CPU-minutes against
+       the 219 of the run before this work (doc/notes/cpu_time.rst); the cheaper cycle is the
+       next step.
      - the CPU table, ``cpu_budget`` in ``signoff/pending``
    * - 45
      - A model fault cannot be shown while ``sndr`` fails without it, and once integrator 1 is

@@ -28,10 +28,13 @@ Verilator.
 ## Results
 
 Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted or
-as the model. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit CI_COMMIT
-(CI_WALL minutes of wall time and CI_CPU CPU-minutes on 8 cores, the whole `.ci/run` counted);
-`doc/signoff_runs.rst` lists every figure of that run at every corner. `doc/datasheet.rst` is the
-user guide; its results table and model plots have not yet been made again from this run.
+as the model. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit b5bbac2 (73.5
+minutes of wall time and 303.4 CPU-minutes on 8 cores, the whole `.ci/run` counted). In that run
+the model bench stopped at ff_cold in a flash run, so the model's ff_cold figures come from the
+bench run alone on 7b18c89 (`doc/notes/model_bench.rst`); the later commits change only the flash
+bench's time steps and time-out. `doc/signoff_runs.rst` still lists the figures of the run on
+830d59a, before the model bench and the new flash. `doc/datasheet.rst` is the user guide; its
+results table and model plots have not yet been made again.
 
 | figure | tt | worst corner | limit |
 |---|---|---|---|
@@ -67,8 +70,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilato
 
 `make typ` runs its two benches one after the other. It has not been timed as a whole: mod_dc at
 vin = 0 took 519 CPU-seconds in a run of the CPU note and mod_sine 41 minutes of one core in the
-CI run, so expect about 50 minutes (`doc/notes/cpu_time.rst`). `make test` took 51.4 minutes on 8 cores (229
-CPU-minutes, see `doc/signoff_runs.rst`). A missing tool, kit or library stops either target with a message that
+CI run, so expect about 50 minutes (`doc/notes/cpu_time.rst`). `make test` took 73.5 minutes on 8 cores (303.4
+CPU-minutes) in the CI run on b5bbac2 (`doc/notes/cpu_time.rst`). A missing tool, kit or library stops either target with a message that
 names it. Three more targets run outside CI:
 
     make layout     # draw integrator 1 in Magic, then sign it off alone (signoff/int1.toml)
