@@ -117,9 +117,8 @@ end
 * latch drains were precharged. In the runs checked at tt the output latch crossed half the
 * supply 0.25 ns to 0.4 ns after the edge. A run whose q and qb are not each within a quarter of
 * the supply of opposite rails by then, as near the trip point at ss_cold and ss_hot, runs again
-* to 3 ns, and one still undecided fails. Note that q alone is not
-* enough, because q rises only after qb has fallen, and a latch caught between the two reads as
-* low. Seven bisection steps over +-40 mV leave a bracket of 0.625 mV. A trip point outside the
+* to 3 ns, and one still undecided fails. Note that q alone is not enough, because q rises only
+* after qb has fallen, and a latch caught between the two reads as low. Seven bisection steps over +-40 mV leave a bracket of 0.625 mV. A trip point outside the
 * window moves the window by 80 mV, at most twice, so that an error beyond 40 mV is measured
 * rather than clipped.
 set own = "$&comp"

@@ -72,7 +72,14 @@ Against the 248.4 CPU-minutes of the run on bd51352 (219 on quiet cores), the mo
 gain sweeps, the model fault and the preamplified flash, whose cycle costs about 16% more,
 outweigh what the shorter settling of mod_dc saved (10 cycles in place of 32). The whole run
 misses the 219 CPU-minutes that this work was to keep, and the 200 CPU-minutes of the next step.
-The CI run on the commit that follows is recorded in the next section.
+The fresh-clone ``.ci/run`` on 17b67a7, with shorter time steps in the flash runs of the model
+bench and its 15-minute time-out, ended SIGNOFF OPEN on ``signoff/gazrel.toml`` and SIGNOFF PASS
+on ``signoff/int1.toml``, exit 0, and took 345.3 CPU-minutes (20657 s user, 60 s system) and
+75.0 minutes of wall time on 8 cores, timed the same way. That is 42 CPU-minutes more than the run
+on b5bbac2, of which the shorter flash steps explain only a few minutes (about 25 CPU-seconds a
+corner in the model bench and its fault run). The machine's speed varied by 35% to 80% between
+runs of the same deck in this session, so the two totals are not a clean comparison. Both miss
+the 200 CPU-minutes that a 2-core machine needs.
 
 Solver settings of the modulator decks
 --------------------------------------

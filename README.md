@@ -28,11 +28,10 @@ Verilator.
 ## Results
 
 Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted or
-as the model. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit b5bbac2 (73.5
-minutes of wall time and 303.4 CPU-minutes on 8 cores, the whole `.ci/run` counted). In that run
-the model bench stopped at ff_cold in a flash run, so the model's ff_cold figures come from the
-bench run alone on 7b18c89 (`doc/notes/model_bench.rst`); the later commits change only the flash
-bench's time steps and time-out. `doc/signoff_runs.rst` still lists the figures of the run on
+as the model. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit 17b67a7 (75.0
+minutes of wall time and 345.3 CPU-minutes on 8 cores, the whole `.ci/run` counted, SIGNOFF OPEN
+on gazrel and PASS on int1). The table's figures were read from the run on b5bbac2, and the run
+on 17b67a7 gave the same model figures at tt, ss_cold and ss_hot and the ff_cold ones shown. `doc/signoff_runs.rst` still lists the figures of the run on
 830d59a, before the model bench and the new flash. `doc/datasheet.rst` is the user guide; its
 results table and model plots have not yet been made again.
 
@@ -70,8 +69,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilato
 
 `make typ` runs its two benches one after the other. It has not been timed as a whole: mod_dc at
 vin = 0 took 519 CPU-seconds in a run of the CPU note and mod_sine 41 minutes of one core in the
-CI run, so expect about 50 minutes (`doc/notes/cpu_time.rst`). `make test` took 73.5 minutes on 8 cores (303.4
-CPU-minutes) in the CI run on b5bbac2 (`doc/notes/cpu_time.rst`). A missing tool, kit or library stops either target with a message that
+CI run, so expect about 50 minutes (`doc/notes/cpu_time.rst`). `make test` took 75.0 minutes on 8 cores (345.3
+CPU-minutes) in the CI run on 17b67a7 (`doc/notes/cpu_time.rst`). A missing tool, kit or library stops either target with a message that
 names it. Three more targets run outside CI:
 
     make layout     # draw integrator 1 in Magic, then sign it off alone (signoff/int1.toml)
