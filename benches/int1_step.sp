@@ -1,11 +1,12 @@
 Gazrel int1_step: integrator 1 settling against the ideal charge transfer
 
 .param tper = 15.625n
-.param ncyc = 32
+.param ncyc = 44
 .csparam tper = {tper}
 .csparam tstop = {ncyc*tper+3n}
 .csparam vhigh = {vdd}
 .csparam dref = {vrefp-vrefn}
+.csparam vcmset = {vcm}
 .option num_threads=1
 
 * neighbouring blocks as schematics
@@ -48,20 +49,13 @@ vrst_src rst_s 0 dc 0 pwl(0 0 {2*tper} 0 {2*tper+100p} {vdd})
 rrst rst_s rstb 50
 xclock clk rstb p1 p1b p1e p1eb p2 p2b p2e p2eb clk_cmp vdd 0 clkgen
 
-* test sequence, one DAC code k and input u per cycle
-* Codes and inputs change in the middle of phase 1 and of the phase 2 before, so that the DAC
-* gates and the 250 ohm input have settled when they are used.
-*   cycles  0 to 17  k = 4, u = 50 mV     rest at y1 = 0 (u - v = 0)
-*   cycle  18        k = 2                up, y1 from 0 to +0.1 V
-*   cycles 19, 20    k = 6, then k = 4    back to 0 and rest
-*   cycle  21        k = 6                down, y1 from 0 to -0.1 V
-*   cycles 22, 23    k = 6, then k = 4 with u = -10 mV    y1 to -0.23 V
-*   cycle  24        k = 6                bottom, y1 to -0.33 V
-*   cycles 25 to 30  k = 2 five times, then k = 4 with u = 170 mV    y1 to +0.23 V
-*   cycle  31        k = 2                top, y1 to +0.33 V
+* test sequence, one DAC code k and input u per cycle, written by the control block
+* Codes change in the middle of phase 1 and inputs in the phase 2 before, so that the DAC gates
+* and the 250 ohm input have settled from the change when they are used. sel0 and sel1 stay
+* high and sel6 low, so k = 2, 4 or 6 gives v = -150, +50 or +250 mV against u = 50 mV.
 vsel01 sel01_s 0 {vdd}
-vsel23 sel23_s 0 pwl(0 {vdd} {18.25*tper} {vdd} {18.25*tper+100p} 0 {19.25*tper} 0 {19.25*tper+100p} {vdd} {25.25*tper} {vdd} {25.25*tper+100p} 0 {30.25*tper} 0 {30.25*tper+100p} {vdd} {31.25*tper} {vdd} {31.25*tper+100p} 0)
-vsel45 sel45_s 0 pwl(0 0 {19.25*tper} 0 {19.25*tper+100p} {vdd} {20.25*tper} {vdd} {20.25*tper+100p} 0 {21.25*tper} 0 {21.25*tper+100p} {vdd} {23.25*tper} {vdd} {23.25*tper+100p} 0 {24.25*tper} 0 {24.25*tper+100p} {vdd} {25.25*tper} {vdd} {25.25*tper+100p} 0)
+vsel23 sel23_s 0 pwl(0 0 1 0)
+vsel45 sel45_s 0 pwl(0 0 1 0)
 vsel6 sel6_s 0 0
 rsel0 sel01_s sel0 1k
 rsel1 sel01_s sel1 1k
@@ -70,8 +64,8 @@ rsel3 sel23_s sel3 1k
 rsel4 sel45_s sel4 1k
 rsel5 sel45_s sel5 1k
 rsel6 sel6_s sel6 1k
-vinp_src inp_s 0 pwl(0 {vcm+0.025} {22.55*tper} {vcm+0.025} {22.55*tper+100p} {vcm-0.005} {23.55*tper} {vcm-0.005} {23.55*tper+100p} {vcm+0.025} {29.55*tper} {vcm+0.025} {29.55*tper+100p} {vcm+0.085} {30.55*tper} {vcm+0.085} {30.55*tper+100p} {vcm+0.025})
-vinn_src inn_s 0 pwl(0 {vcm-0.025} {22.55*tper} {vcm-0.025} {22.55*tper+100p} {vcm+0.005} {23.55*tper} {vcm+0.005} {23.55*tper+100p} {vcm-0.025} {29.55*tper} {vcm-0.025} {29.55*tper+100p} {vcm-0.085} {30.55*tper} {vcm-0.085} {30.55*tper+100p} {vcm-0.025})
+vinp_src inp_s 0 pwl(0 0 1 0)
+vinn_src inn_s 0 pwl(0 0 1 0)
 
 * input through 250 ohm and 5 pF a side
 rinp inp_s vinp 250
@@ -97,6 +91,67 @@ lst_cm2 st_cm2 xi2.xcore.vbcm 1G
 set num_threads=1
 set failures = 0
 let vhalf = vhigh/2
+
+* sequence of codes and inputs (u differential, V), one entry a cycle
+*   0 to 17   rest at y1 = 0 (u - v = 0)
+*   18 to 25  two-step inputs from rest, after a step of each sign, and rest again
+*   26 to 32  y1 to -0.23 V, then into, out of and again into -0.33 V, rest there and out
+*   33 to 37  back up, y1 to +0.23 V
+*   38 to 43  into, out of and again into +0.33 V, rest there and out twice
+compose kseq values 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 2 2 6 6 6 2 4 6 4 6 6 2 6 4 2 2 2 2 2 4 2 6 2 4 6 6
+compose useq values 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05 0.05
+* one-step moves of y1 by -30 mV and +60 mV reach -0.23 V and +0.23 V
+let useq[26] = -0.01
+let useq[37] = 0.17
+let ncycles = length(kseq)
+if length(useq) ne ncycles or ncycles*tper + 2n > tstop
+  echo "error: the sequence does not fit the run"
+  quit 1
+end
+
+* write the code and input sources
+* Each cycle's code is set at a quarter of the cycle, its input at 0.55 of the cycle before.
+let pw23 = vector(4*ncycles)
+let pw45 = vector(4*ncycles)
+let pwp = vector(4*ncycles)
+let pwn = vector(4*ncycles)
+let i = 0
+let prev23 = 0
+let prev45 = 0
+let prevu = useq[0]
+while i < ncycles
+  let lev23 = vhigh*(kseq[i] ge 4)
+  let lev45 = vhigh*(kseq[i] ge 6)
+  let tcode = (i + 0.25)*tper
+  let tin = (i - 0.45)*tper
+  if i eq 0
+    let tin = 0.1*tper
+  end
+  let pw23[4*i] = tcode
+  let pw23[4*i+1] = prev23
+  let pw23[4*i+2] = tcode + 100p
+  let pw23[4*i+3] = lev23
+  let pw45[4*i] = tcode
+  let pw45[4*i+1] = prev45
+  let pw45[4*i+2] = tcode + 100p
+  let pw45[4*i+3] = lev45
+  let pwp[4*i] = tin
+  let pwp[4*i+1] = vcmset + prevu/2
+  let pwp[4*i+2] = tin + 100p
+  let pwp[4*i+3] = vcmset + useq[i]/2
+  let pwn[4*i] = tin
+  let pwn[4*i+1] = vcmset - prevu/2
+  let pwn[4*i+2] = tin + 100p
+  let pwn[4*i+3] = vcmset - useq[i]/2
+  let prev23 = lev23
+  let prev45 = lev45
+  let prevu = useq[i]
+  let i = i + 1
+end
+alter @vsel23[pwl] = pw23
+alter @vsel45[pwl] = pw45
+alter @vinp_src[pwl] = pwp
+alter @vinn_src[pwl] = pwn
 save v(y1p) v(y1n) v(p2e)
 
 * run the sequence
@@ -108,53 +163,48 @@ set wr_vecnames
 set wr_singlescale
 wrdata step.dat y1d v(p2e)
 
-* y1 at the fall of p2e in the cycle before each case and in the case itself
-foreach cyc 18 21 24 31
-  if $cyc eq 18
-    set case = up
-    let k = 2
+* judge every two-step cycle from one fall of p2e to the next
+let worst = 0
+let judged = 0
+let i = 1
+while i < ncycles
+  let target = useq[i] - (2*kseq[i] - 7)/7*dref
+  if abs(abs(target) - 4*dref/7) < 1e-3
+    let td_a = i*tper - 3n
+    let td_b = (i + 1)*tper - 3n
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(p2e)=$&vhalf fall=1 td=$&td_a
+    meas tran tb when v(p2e)=$&vhalf fall=1 td=$&td_b
+    let ya = -99
+    let yb = -99
+    meas tran ya find y1d at=$&ta
+    meas tran yb find y1d at=$&tb
+    if ta < 0 or tb < 0 or ya < -9 or yb < -9
+      echo "error: cycle $&i was not measured"
+      set failures = 1
+    end
+    let ideal = target/2
+    let residual = 100*(yb - ya - ideal)/ideal
+    let code = kseq[i]
+    let code_before = kseq[i-1]
+    echo "cycle $&i: code $&code after $&code_before, y1 from $&ya to $&yb V, residual $&residual %"
+    if abs(residual) > worst
+      let worst = abs(residual)
+    end
+    let judged = judged + 1
   end
-  if $cyc eq 21
-    set case = down
-    let k = 6
-  end
-  if $cyc eq 24
-    set case = bottom
-    let k = 6
-  end
-  if $cyc eq 31
-    set case = top
-    let k = 2
-  end
-  let td_a = $cyc*tper - 3n
-  let td_b = ($cyc + 1)*tper - 3n
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(p2e)=$&vhalf fall=1 td=$&td_a
-  meas tran tb when v(p2e)=$&vhalf fall=1 td=$&td_b
-  let ya = -99
-  let yb = -99
-  meas tran ya find y1d at=$&ta
-  meas tran yb find y1d at=$&tb
-  if ta < 0 or tb < 0 or ya < -9 or yb < -9
-    echo "error: the $case case was not measured"
-    set failures = 1
-  end
-  let ideal = 0.5*(0.05 - (2*k - 7)/7*dref)
-  let residual = 100*(yb - ya - ideal)/ideal
-  echo "case $case: y1 from $&ya to $&yb V, ideal change $&ideal V"
-  set res_$case = "$&residual"
+  let i = i + 1
+end
+if judged ne 21
+  echo "error: $&judged two-step cycles found, 21 expected"
+  set failures = 1
 end
 
 if $failures > 0
   quit 1
 end
-let residual_pct = max(max(abs($res_up), abs($res_down)), max(abs($res_bottom), abs($res_top)))
-echo "residual_up_pct = $res_up"
-echo "residual_down_pct = $res_down"
-echo "residual_bottom_pct = $res_bottom"
-echo "residual_top_pct = $res_top"
-echo "residual_pct = $&residual_pct"
+echo "residual_pct = $&worst"
 .endc
 
 .end
