@@ -72,11 +72,11 @@ foreach side {p n} {
     lappend devices \
         bs${side}_ch_n     n 1.0 0.13 1 1 ${b}_bot  p1b       vss \
         bs${side}_ch_p     p 1.0 0.13 1 1 ${b}_top  gin$side  vdd \
-        bs${side}_in       n 1.0 0.13 1 1 ${b}_bot  gin$side  vin$side \
+        bs${side}_in       n 4.0 0.13 1 1 ${b}_bot  gin$side  vin$side \
         bs${side}_in_start n 0.7 0.13 1 1 ${b}_bot  p1        vin$side \
-        bs${side}_top      p 2.0 0.13 1 1 gin$side ${b}_ctl  ${b}_top \
+        bs${side}_top      p 2.0 0.13 3 1 gin$side ${b}_ctl  ${b}_top \
         bs${side}_ctl_p    p 1.0 0.13 1 1 ${b}_ctl  p1        vdd \
-        bs${side}_ctl_n    n 0.5 0.13 1 1 ${b}_ctl  p1        ${b}_bot \
+        bs${side}_ctl_n    n 2.0 0.13 1 1 ${b}_ctl  p1        ${b}_bot \
         bs${side}_off_c    n 4.0 0.13 1 1 gin$side vdd       ${b}_off \
         bs${side}_off_n    n 2.0 0.13 1 1 ${b}_off  p1b       vss
 }

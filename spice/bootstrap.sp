@@ -17,15 +17,15 @@ xch_p top gate vdd top sg13_lv_pmos w=1u l=0.13u ; off once the gate has risen t
 * The plain device holds the bottom plate while the gate starts to rise. Without it the floating
 * capacitor pair drops until the bottom plate's junction clamps near -0.5 V. A stronger one lifts
 * the top plate ahead of the gate and stresses the top device instead.
-xin bot gate in vss sg13_lv_nmos w=1u l=0.13u
+xin bot gate in vss sg13_lv_nmos w=4u l=0.13u ; plates at the input 0.25 ns after clk at ss_cold
 xin_start bot clk in vss sg13_lv_nmos w=0.7u l=0.13u
 
 * connect the top plate to the gate
 * The control node swings between vdd and the bottom plate, never to vss, so the top device
 * sees no more than the boost voltage.
-xtop gate ctl top top sg13_lv_pmos w=2u l=0.13u
+xtop gate ctl top top sg13_lv_pmos w=6u l=0.13u ng=3 ; gate 0.5 V over the input 0.2 ns after clk at ss_cold
 xctl_p ctl clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xctl_n ctl clk bot vss sg13_lv_nmos w=0.5u l=0.13u
+xctl_n ctl clk bot vss sg13_lv_nmos w=2u l=0.13u ; top device on 0.1 ns after clk at ss_cold
 
 * discharge the gate while clk is low
 * The cascode keeps the discharge device within vdd while the gate sits above the supply. It is
