@@ -68,3 +68,70 @@ core and at 0.7 V in the replica. The replica now copies a whole output branch w
 the main devices, and the gap is 2 mV to 4 mV at tt. After the boosters were added, a replica sink
 with one wide finger sat 44 mV off, because the narrow-width effect moves the threshold of the
 3.7 um fingers of the sinks. Two fingers of the same width bring the gap under 1 mV.
+
+Gain at the ends of the output range
+------------------------------------
+
+With its input driven stiffly (``rinp`` and ``rinn`` of ``benches/int1_step.sp`` set to 1 milliohm
+in a copy of the deck), integrator 1 still missed the ideal charge transfer by up to 0.77% at
+ss_hot, mostly in the steps into and out of y1 = +-0.33 V. An open-loop DC sweep of OTA1 with an
+ideal common-mode servo showed why. The incremental gain at 0.4 V of differential output was 55.4 dB
+at ss_cold and 43.2 dB at ss_hot, against 63.3 dB and 59.9 dB at zero.
+
+At 0.77 V on one output and a 1.08 V supply, that output's PMOS source and cascode share 0.31 V. At
+ss_hot their saturation voltages were 0.21 V and 0.17 V, so both ran in triode there. With the
+output common mode held by the CMFB, the differential gain is 2 gm (Rp || Rn) of the two outputs'
+resistances, so the output near the supply sets it, and nothing on the NMOS side can help.
+
+Every PMOS mirror on ib now runs at half its current density (twice the width, same ratios), the
+cascodes are 384 um wide, and vbpc comes from half the current and sits higher, which shares the
+headroom better between source and cascode at ss_cold. No device was added. The wider diode sits at
+a lower gate-source voltage, where the bias cell's sink delivers about 2% more current, so the diode
+is 2% wider still to keep the supply current from rising.
+
+The table gives the gain between 0.23 V and 0.33 V of differential output (the secant, which is what
+a step into the end of the range sees) and the incremental gain at 0.4 V, both from the open-loop DC
+sweep.
+
+=========  ==================  ==================  ==================  ==================
+corner     secant before (dB)  secant after (dB)   at 0.4 V before     at 0.4 V after
+=========  ==================  ==================  ==================  ==================
+tt         64.3                67.2                62.9                66.5
+ss_cold    60.9                66.1                55.4                63.6
+ss_hot     52.7                61.4                43.2                54.4
+ff_cold    67.9                69.9                67.4                69.5
+=========  ==================  ==================  ==================  ==================
+
+The benches give the following figures on the schematic. The stiff-input residual comes from the
+copy of ``int1_step`` described above, and the supply current is OTA1's mean over ten rest cycles of
+that run.
+
+==========================  ===========  ===========  ===========  ===========
+figure, before / after      tt           ss_cold      ss_hot       ff_cold
+==========================  ===========  ===========  ===========  ===========
+int1_step, stiff input (%)  0.42/0.32    0.17/0.13    0.77/0.16    1.06/0.71
+int1_step (%)               0.63/0.55    0.71/0.67    1.42/0.89    1.18/0.84
+pm_deg                      87.6/86.7    95.8/94.9    95.3/92.7    82.2/82.7
+hold_pm_deg                 72.9/76.3    56.9/62.1    62.6/67.1    77.1/77.6
+cm_pm_deg                   89.0/92.2    87.5/89.2    90.4/92.2    89.0/92.7
+cm_hold_pm_deg              103.5/103.7  97.7/101.5   107.4/108.8  97.8/101.0
+cm_err_mv                   6.7/3.1      8.3/8.9      5.0/4.6      9.7/4.5
+sum_err_mv                  7.0/8.6      6.7/7.1      8.1/8.8      6.2/6.4
+ugf_mhz                     352/277      472/340      301/232      422/333
+OTA1 supply current (mA)    0.444/0.438  0.398/0.394  0.415/0.412  0.479/0.470
+==========================  ===========  ===========  ===========  ===========
+
+At tt and ff_cold the stiff-input residual is no longer OTA1's. There y1 moves by less than 50 uV
+over the last 3 ns of phase 2, then jumps by 0.1 mV to 0.6 mV within 50 ps of the p2e fall, where
+the bench reads it. The jump follows the DAC code and y1, which points at switch charge reaching the
+outputs at the p2e and p2 edges.
+
+Common-gate boosters on the PMOS cascodes were tried first (a PMOS from the source node into an NMOS
+mirror that drives the cascode gate, with a PMOS load, eight devices). They raised the open-loop
+secant to 62 dB to 63 dB at ss_hot and 69 dB at ss_cold, but their loop settles over several
+nanoseconds, and the stiff-input residual rose to 1.24% at ss_hot with a 2 um x 2 um mirror and to
+1.02% with a 1 um x 0.3 um one. A one-transistor booster like the NMOS ones cannot work here,
+because the source node sits only 0.14 V to 0.19 V below vdd. Running the replica's booster at the
+boosters' own 2.5 uA brought vbcm about 3 mV closer to the gate that the sinks need, but moved the
+output common mode down by as much, and int1_loop then held it 12.5 mV low at ss_cold, so the
+replica keeps 5 uA.
