@@ -12,7 +12,7 @@ xbd ib ib vdd vdd sg13_lv_pmos w=16.3u l=1u ng=4 ; terminates the 10 uA line, 0.
 * The diode leaves the sources 0.14 V (ss_cold) to 0.19 V (ss_hot) of drain voltage, which
 * shares the 0.31 V left at 0.77 V out and 1.08 V supply between source and cascode. At ss_hot
 * both sit at the edge of saturation there.
-xbp_n vbpc vbcm vss vss sg13_lv_nmos w=1.8375u l=0.5u ng=1 ; 5.3 uA, half a finger of the sinks
+xbp_n vbpc vbcm vss vss sg13_lv_nmos w=1.84u l=0.5u ng=1 ; 5.3 uA, half a finger of the sinks
 xbp_d vbpc vbpc vdd vdd sg13_lv_pmos w=0.85u l=0.3u ; sets vbpc near 0.62 V, 0.46 V at ss_cold
 * The diode and the replica below hold each other off from a supply ramp: with vbcm low the
 * diode carries no current, vbpc sits near vdd and the replica cascode is off. At ss_cold vbcm
@@ -20,8 +20,8 @@ xbp_d vbpc vbpc vdd vdd sg13_lv_pmos w=0.85u l=0.3u ; sets vbpc near 0.62 V, 0.4
 xbp_r vbpc rst vss vss sg13_lv_nmos w=0.3u l=1u ; start-up in reset
 
 * replica of a sink slice
-* One finger of the sinks at its own drain voltage, so vbcm lands within 4 mV of the gate
-* that the sinks need at 0.6 V out at every corner, and the CMFB can be referred to it. A copy
+* One finger of the sinks at its own drain voltage, so vbcm tracks the gate that the sinks
+* need at 0.6 V out at every corner, and the CMFB can be referred to it. A copy
 * of the booster holds the replica drain at the fold node voltage. With the sinks at 0.5 um a
 * fixed diode there left the replica 15 mV off at ss_cold and ss_hot.
 xbn_p vbnc ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 5 uA, a booster load
@@ -29,7 +29,7 @@ xbn_d vbnc rp_m vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ; a booster, holds the re
 xrp_p rp_s ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; 10 uA, a ninth of a source
 xrp_pc vbcm vbpc rp_s vdd sg13_lv_pmos w=42.67u l=0.5u ng=4 ; a ninth of the top cascode
 xrp_c vbcm vbnc rp_m vss sg13_lv_nmos w=2.67u l=0.3u ; passes the replica current
-xrp_s rp_m vbcm vss vss sg13_lv_nmos w=3.675u l=0.5u ng=1 ; 1/19 of the sinks
+xrp_s rp_m vbcm vss vss sg13_lv_nmos w=3.70u l=0.5u ng=1 ; 1/19 of the sinks, 0.7% wide to lift the output common mode by 1.5 mV
 
 * input pair
 xtail tail ib vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; 200 uA
