@@ -11,17 +11,17 @@
 # Nets inside a subcircuit instance take the instance's name as a prefix (xota_foldp).
 
 set devices {
-    bd      p  4.0    1.0   2  1  ib          ib          vdd
-    bp_n    n  3.675  0.5   1  1  xota_vbpc   vbcm        vss
-    bp_d    p  0.9    0.3   1  1  xota_vbpc   xota_vbpc   vdd
+    bd      p  4.075  1.0   4  1  ib          ib          vdd
+    bp_n    n  1.84   0.5   1  1  xota_vbpc   vbcm        vss
+    bp_d    p  0.85   0.3   1  1  xota_vbpc   xota_vbpc   vdd
     bp_r    n  0.3    1.0   1  1  xota_vbpc   rst         vss
-    bn_p    p  4.0    1.0   1  1  xota_vbnc   ib          vdd
+    bn_p    p  4.0    1.0   2  1  xota_vbnc   ib          vdd
     bn_d    n  5.0    0.5   2  1  xota_vbnc   xota_rp_m   vss
-    rp_p    p  4.0    1.0   2  1  xota_rp_s   ib          vdd
-    rp_pc   p  10.67  0.5   1  1  vbcm        xota_vbpc   xota_rp_s
+    rp_p    p  4.0    1.0   4  1  xota_rp_s   ib          vdd
+    rp_pc   p  10.67  0.5   3  1  vbcm        xota_vbpc   xota_rp_s
     rp_c    n  2.67   0.3   1  1  vbcm        xota_vbnc   xota_rp_m
-    rp_s    n  3.675  0.5   1  1  xota_rp_m   vbcm        vss
-    tail    p  5.0    1.0   8  4  xota_tail   ib          vdd
+    rp_s    n  3.70   0.5   1  1  xota_rp_m   vbcm        vss
+    tail    p  5.0    1.0   16 4  xota_tail   ib          vdd
     inp     p  10.0   0.13  2  4  xota_foldn  sumn        xota_tail
     inn     p  10.0   0.13  2  4  xota_foldp  sump        xota_tail
     sf_p    n  3.675  0.5   2  6  xota_foldp  vbcm        vss
@@ -32,12 +32,12 @@ set devices {
     nc_n    n  4.0    0.2   2  3  oan         xota_gncn   xota_foldn
     bb_p    n  5.0    0.5   2  1  xota_gncp   xota_foldp  vss
     bb_n    n  5.0    0.5   2  1  xota_gncn   xota_foldn  vss
-    bl_p    p  2.0    1.0   1  1  xota_gncp   ib          vdd
-    bl_n    p  2.0    1.0   1  1  xota_gncn   ib          vdd
-    pc_p    p  10.67  0.5   3  3  oap         xota_vbpc   xota_src_p
-    pc_n    p  10.67  0.5   3  3  oan         xota_vbpc   xota_src_n
-    ps_p    p  4.0    1.0   6  3  xota_src_p  ib          vdd
-    ps_n    p  4.0    1.0   6  3  xota_src_n  ib          vdd
+    bl_p    p  2.0    1.0   2  1  xota_gncp   ib          vdd
+    bl_n    p  2.0    1.0   2  1  xota_gncn   ib          vdd
+    pc_p    p  10.67  0.5   9  3  oap         xota_vbpc   xota_src_p
+    pc_n    p  10.67  0.5   9  3  oan         xota_vbpc   xota_src_n
+    ps_p    p  4.0    1.0   12 3  xota_src_p  ib          vdd
+    ps_n    p  4.0    1.0   12 3  xota_src_n  ib          vdd
     s1_pn   n  0.5    0.13  1  1  xcmfb_cc_pt p1          vcm
     s1_pp   p  1.0    0.13  1  1  xcmfb_cc_pt p1b         vcm
     s1_nn   n  0.5    0.13  1  1  xcmfb_cc_nt p1          vcm
@@ -119,7 +119,9 @@ lappend nearrows {input pair} xota_tail \
 
 set rows {}
 lappend rows {tail} vdd [list tail.0 tail.1 tail.2 tail.3]
-lappend rows {PMOS sources} vdd [concat [abba ps_p ps_n 3] bl_p.0 bl_n.0 bd.0]
+# The booster loads come first, above the boosters, because every femtofarad on gncp and gncn
+# slows the boosters (10 fF more cost 0.17% of int1_step at tt on the extracted netlist).
+lappend rows {PMOS sources} vdd [concat bl_p.0 bl_n.0 [abba ps_p ps_n 3] bd.0]
 lappend rows {PMOS cascodes} vdd [concat [abba pc_p pc_n 3] bn_p.0 rp_p.0 rp_pc.0 bp_d.0]
 lappend rows {NMOS cascodes and boosters} vss \
     [concat bb_p.0 [abba nc_p nc_n 3] bb_n.0 bp_n.0 bp_r.0 bn_d.0 rp_c.0 rp_s.0]

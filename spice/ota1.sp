@@ -27,7 +27,7 @@ xbp_r vbpc rst vss vss sg13_lv_nmos w=0.3u l=1u ; start-up in reset
 xbn_p vbnc ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 5 uA, a booster load
 xbn_d vbnc rp_m vss vss sg13_lv_nmos w=10u l=0.5u ng=1 ; a booster, holds the replica drain at the fold node voltage
 xrp_p rp_s ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; 10 uA, a ninth of a source
-xrp_pc vbcm vbpc rp_s vdd sg13_lv_pmos w=42.67u l=0.5u ng=4 ; a ninth of the top cascode
+xrp_pc vbcm vbpc rp_s vdd sg13_lv_pmos w=32u l=0.5u ng=3 ; a ninth of the top cascode
 xrp_c vbcm vbnc rp_m vss sg13_lv_nmos w=2.67u l=0.3u ; passes the replica current
 xrp_s rp_m vbcm vss vss sg13_lv_nmos w=3.70u l=0.5u ng=1 ; 1/19 of the sinks, 0.7% wide to lift the output common mode by 1.5 mV
 
@@ -58,9 +58,9 @@ xbl_n gncn ib vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; 2.5 uA booster load
 
 * PMOS loads
 * Both run at low current density for the top of the output range. The cascodes' drain
-* capacitance lowers the phase-2 crossing of int1_loop from 472 MHz to 340 MHz at ss_cold.
-xpc_p outp vbpc src_p vdd sg13_lv_pmos w=384u l=0.5u ng=36 ; 0.11 uA a square, out of triode at 0.77 V out at ss_cold
-xpc_n outn vbpc src_n vdd sg13_lv_pmos w=384u l=0.5u ng=36 ; 0.11 uA a square, out of triode at 0.77 V out at ss_cold
+* capacitance lowers the phase-2 crossing of int1_loop from 472 MHz to 374 MHz at ss_cold.
+xpc_p outp vbpc src_p vdd sg13_lv_pmos w=288u l=0.5u ng=27 ; 0.15 uA a square, out of triode at 0.77 V out at ss_cold
+xpc_n outn vbpc src_n vdd sg13_lv_pmos w=288u l=0.5u ng=27 ; 0.15 uA a square, out of triode at 0.77 V out at ss_cold
 xps_p src_p ib vdd vdd sg13_lv_pmos w=144u l=1u ng=36 ; 90 uA
 xps_n src_n ib vdd vdd sg13_lv_pmos w=144u l=1u ng=36 ; 90 uA
 

@@ -247,6 +247,11 @@ before commit 4310fa5 (attempts 7 to 9) or on it (attempt 10), with ``signoff si
 14. Attempt 13 with the cmg trunk beside the cmd trunk (commit c31f92c): 0.104% at tt, 0.253% at
     ss_cold, 0.229% at ss_hot and 0.104% at ff_cold in the same run, and the table under State
     in CI.
+15. OTA1 with its PMOS mirrors twice as wide and 288 um cascodes (``ota1_gain.rst``), and the booster
+    loads moved to the start of the PMOS source row: 0.73% at tt, 2.19% at ss_cold, 2.33% at ss_hot
+    and 0.51% at ff_cold through the datasheet's source, and 0.16%, 0.50%, 0.35% and 0.23% with the
+    input driven stiffly, against 0.82%, 2.18%, 2.48% and 0.54%, and 0.25%, 0.45%, 0.37% and 0.26%
+    for attempt 14 with the int1_step of commit 5e89752. The cell grew from 88576 um2 to 99103 um2.
 
 Failures met on the way
 -----------------------

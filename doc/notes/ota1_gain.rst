@@ -84,10 +84,11 @@ output common mode held by the CMFB, the differential gain is 2 gm (Rp || Rn) of
 resistances, so the output near the supply sets it, and nothing on the NMOS side can help.
 
 Every PMOS mirror on ib now runs at half its current density (twice the width, same ratios), the
-cascodes are 384 um wide, and vbpc comes from half the current and sits higher, which shares the
+cascodes are 288 um wide, and vbpc comes from half the current and sits higher, which shares the
 headroom better between source and cascode at ss_cold. No device was added. The wider diode sits at
 a lower gate-source voltage, where the bias cell's sink delivers about 2% more current, so the diode
-is 2% wider still to keep the supply current from rising.
+is 2% wider still to keep the supply current from rising. The wider loads moved the output common
+mode down by up to 8 mV, and a replica sink 0.7% wider than a sink finger lifts it by 1.5 mV again.
 
 The table gives the gain between 0.23 V and 0.33 V of differential output (the secant, which is what
 a step into the end of the range sees) and the incremental gain at 0.4 V, both from the open-loop DC
@@ -96,35 +97,47 @@ sweep.
 =========  ==================  ==================  ==================  ==================
 corner     secant before (dB)  secant after (dB)   at 0.4 V before     at 0.4 V after
 =========  ==================  ==================  ==================  ==================
-tt         64.3                67.2                62.9                66.5
-ss_cold    60.9                66.1                55.4                63.6
-ss_hot     52.7                61.4                43.2                54.4
-ff_cold    67.9                69.9                67.4                69.5
+tt         64.3                66.3                62.9                65.7
+ss_cold    60.9                64.6                55.4                62.1
+ss_hot     52.7                60.5                43.2                54.0
+ff_cold    67.9                69.2                67.4                68.9
 =========  ==================  ==================  ==================  ==================
 
-The benches give the following figures on the schematic. The stiff-input residual comes from the
-copy of ``int1_step`` described above, and the supply current is OTA1's mean over ten rest cycles of
-that run.
+The benches give the following figures on the schematic, and the last two rows come from the
+extracted netlist of ``signoff/int1.toml``. The stiff-input residual comes from the copy of
+``int1_step`` described above, and the supply current is OTA1's mean over ten rest cycles of that
+run.
 
 ==========================  ===========  ===========  ===========  ===========
 figure, before / after      tt           ss_cold      ss_hot       ff_cold
 ==========================  ===========  ===========  ===========  ===========
-int1_step, stiff input (%)  0.42/0.32    0.17/0.13    0.77/0.16    1.06/0.71
-int1_step (%)               0.63/0.55    0.71/0.67    1.42/0.89    1.18/0.84
-pm_deg                      87.6/86.7    95.8/94.9    95.3/92.7    82.2/82.7
-hold_pm_deg                 72.9/76.3    56.9/62.1    62.6/67.1    77.1/77.6
-cm_pm_deg                   89.0/92.2    87.5/89.2    90.4/92.2    89.0/92.7
-cm_hold_pm_deg              103.5/103.7  97.7/101.5   107.4/108.8  97.8/101.0
-cm_err_mv                   6.7/3.1      8.3/8.9      5.0/4.6      9.7/4.5
-sum_err_mv                  7.0/8.6      6.7/7.1      8.1/8.8      6.2/6.4
-ugf_mhz                     352/277      472/340      301/232      422/333
-OTA1 supply current (mA)    0.444/0.438  0.398/0.394  0.415/0.412  0.479/0.470
+int1_step, stiff input (%)  0.42/0.35    0.17/0.16    0.77/0.17    1.06/0.82
+int1_step (%)               0.63/0.58    0.71/0.70    1.42/0.90    1.18/0.94
+pm_deg                      87.6/86.9    95.8/95.2    95.3/93.4    82.2/82.5
+hold_pm_deg                 72.9/75.1    56.9/60.4    62.6/65.6    77.1/77.3
+cm_pm_deg                   89.0/92.0    87.5/89.5    90.4/92.3    89.0/92.4
+cm_hold_pm_deg              103.5/104.4  97.7/101.7   107.4/109.1  97.8/101.2
+cm_err_mv                   6.7/5.8      8.3/6.4      5.0/5.5      9.7/7.3
+sum_err_mv                  7.0/8.4      6.7/7.0      8.1/8.7      6.2/5.8
+ugf_mhz                     352/298      472/374      301/251      422/357
+OTA1 supply current (mA)    0.444/0.437  0.398/0.393  0.415/0.411  0.479/0.469
+extracted, stiff input (%)  0.25/0.16    0.45/0.50    0.37/0.35    0.26/0.23
+extracted (%)               0.82/0.73    2.18/2.19    2.48/2.33    0.54/0.51
 ==========================  ===========  ===========  ===========  ===========
 
-At tt and ff_cold the stiff-input residual is no longer OTA1's. There y1 moves by less than 50 uV
-over the last 3 ns of phase 2, then jumps by 0.1 mV to 0.6 mV within 50 ps of the p2e fall, where
-the bench reads it. The jump follows the DAC code and y1, which points at switch charge reaching the
-outputs at the p2e and p2 edges.
+At tt and ff_cold the stiff-input residual on the schematic is no longer OTA1's. There y1 moves by
+less than 50 uV over the last 3 ns of phase 2, then jumps by 0.1 mV to 0.6 mV within 50 ps of the
+p2e fall, where the bench reads it. The jump follows the DAC code and y1, which points at switch
+charge reaching the outputs at the p2e and p2 edges. On the extracted netlist at ss_cold, y1 still
+moves by up to 0.45 mV in the last nanosecond of phase 2 (0.31 mV before), because the loads add
+output capacitance.
+
+The booster outputs (gncp, gncn) are the layout's most sensitive nets. With the booster loads left
+at the end of the wider PMOS source row, their wiring grew from 45 fF to 55 fF, and the extracted
+stiff-input residual at tt rose from 0.25% to 0.42%. Taking those 10 fF out of that netlist alone
+gave 0.29%. The loads now stand at the start of the row, above the boosters, which leaves 31 fF and
+35 fF. With 384 um cascodes the schematic read 0.14% at ss_cold and 0.19% at ss_hot with stiff
+input, and the extracted netlist 0.39% at ss_hot against 0.35% with 288 um.
 
 Common-gate boosters on the PMOS cascodes were tried first (a PMOS from the source node into an NMOS
 mirror that drives the cascode gate, with a PMOS load, eight devices). They raised the open-loop
