@@ -10,7 +10,8 @@ the start-up work and the drawing of integrator 1. Rows 40 to 47 come from the r
 landed design after the model and the drawn integrator, and from the review of the revised plan
 that followed. Rows 48 to 56 come from a review of the preamplified flash by a reviewer given only
 the specification and the block's plan, who simulated the flash on its own, and row 57 from the
-first whole-modulator runs with it. Each row gives a case that failed on paper, how serious it
+first whole-modulator runs with it. Row 58 comes from the bench that judges every two-step input
+of integrator 1. Each row gives a case that failed on paper, how serious it
 is, what was changed, and the test or run that now covers it. "Pending" means the part that
 carries the fix is not built yet and the case stands in ``signoff/pending``.
 
@@ -468,3 +469,9 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - The bridges take the thermometer into flip-flops 1.0 ns after clk_cmp, so that all bits
        reach the logic at one instant (doc/notes/dwa_cosim_sampling.rst).
      - ``mod_dc`` at ss_cold and ff_cold
+   * - 58
+     - After a two-step input the bottom plates return part of the DAC charge to the input pins,
+       so the next two-step sample misses by up to 2.5%.
+     - serious
+     - Open after three attempts (1.11% at ss_cold).
+     - ``int1_step``

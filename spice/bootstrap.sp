@@ -2,8 +2,11 @@
 
 * The gate output swings from vss to about in + 0.85 vdd while clk is high, so every switch on it
 * sees nearly the same gate-source voltage at any input level. One copy drives the gates of the
-* switches that sample one node. cboot is sized for about 40 fF of gate load.
-.subckt bootstrap in gate clk clkb vdd vss cboot=250f
+* switches that sample one node. cboot is sized for about 40 fF of gate load. The default sizes of
+* the input, top and control devices are integrator 2's. Integrator 1 passes stronger ones, so
+* that its gate rises sooner after p1. With those on integrator 2, its output drifted to -0.42 V
+* in 14 cycles of the gain_y2 deck at ss_cold with a balanced input.
+.subckt bootstrap in gate clk clkb vdd vss cboot=250f win=1u wtop=2u ngtop=1 wctl=0.5u
 .param cboot_side={(sqrt(2.56e-20 + 6e-3*cboot) - 1.6e-10)/3e-3}
 
 * boost capacitor
@@ -17,15 +20,15 @@ xch_p top gate vdd top sg13_lv_pmos w=1u l=0.13u ; off once the gate has risen t
 * The plain device holds the bottom plate while the gate starts to rise. Without it the floating
 * capacitor pair drops until the bottom plate's junction clamps near -0.5 V. A stronger one lifts
 * the top plate ahead of the gate and stresses the top device instead.
-xin bot gate in vss sg13_lv_nmos w=4u l=0.13u ; plates at the input 0.25 ns after clk at ss_cold
+xin bot gate in vss sg13_lv_nmos w={win} l=0.13u
 xin_start bot clk in vss sg13_lv_nmos w=0.7u l=0.13u
 
 * connect the top plate to the gate
 * The control node swings between vdd and the bottom plate, never to vss, so the top device
 * sees no more than the boost voltage.
-xtop gate ctl top top sg13_lv_pmos w=6u l=0.13u ng=3 ; gate 0.5 V over the input 0.2 ns after clk at ss_cold
+xtop gate ctl top top sg13_lv_pmos w={wtop} l=0.13u ng={ngtop}
 xctl_p ctl clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xctl_n ctl clk bot vss sg13_lv_nmos w=2u l=0.13u ; top device on 0.1 ns after clk at ss_cold
+xctl_n ctl clk bot vss sg13_lv_nmos w={wctl} l=0.13u
 
 * discharge the gate while clk is low
 * The cascode keeps the discharge device within vdd while the gate sits above the supply. It is

@@ -62,7 +62,9 @@ xtc_p topp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ; opens first, 7 units to vcmi
 xts_p topp p2e sump vss sg13_lv_nmos w=5u l=0.13u ; in series with the drawn top-plate load, no wider because of the gain it adds at ff_cold
 
 * bottom-plate switches, P side
-xbs_p vinp ginp p1 p1b vdd vss bootstrap cboot=400f ; drawn gate and plate wiring add about 40 fF to the 40 fF of gates
+* The stronger input, top and control devices put the gate 0.5 V over the input 0.2 ns after
+* p1 rises at ss_cold, so the input switches conduct soon after the DAC gates are off.
+xbs_p vinp ginp p1 p1b vdd vss bootstrap cboot=400f win=4u wtop=6u ngtop=3 wctl=2u ; drawn gate and plate wiring add about 40 fF to the 40 fF of gates
 xinp0 botp0 ginp vinp vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpp0 botp0 selpb0 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
 xrnp0 botp0 seln0 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold
@@ -115,7 +117,7 @@ xtc_n topn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ; opens first, 7 units to vcmi
 xts_n topn p2e sumn vss sg13_lv_nmos w=5u l=0.13u ; in series with the drawn top-plate load, no wider because of the gain it adds at ff_cold
 
 * bottom-plate switches, N side
-xbs_n vinn ginn p1 p1b vdd vss bootstrap cboot=400f ; drawn gate and plate wiring add about 40 fF to the 40 fF of gates
+xbs_n vinn ginn p1 p1b vdd vss bootstrap cboot=400f win=4u wtop=6u ngtop=3 wctl=2u ; as on the P side
 xinn0 botn0 ginn vinn vss sg13_lv_nmos w=2u l=0.13u ; boosted gate, Ron x Cs 0.1 ns at ss_cold
 xrpn0 botn0 selnb0 vrefp vdd sg13_lv_pmos w=4u l=0.13u ; vrefp at 0.775 V, bottom plate settles in 1 ns at ss_hot
 xrnn0 botn0 selp0 vrefn vss sg13_lv_nmos w=4u l=0.13u ; vrefn at 0.425 V, settles the drawn bottom plate within phase 2 at ss_cold

@@ -23,7 +23,7 @@ xbn_d vbnc rp_m vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ; a booster, holds the re
 xrp_p rp_s ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 10 uA
 xrp_pc vbcm vbpc rp_s vdd sg13_lv_pmos w=8u l=0.5u ; one finger of the top cascode
 xrp_c vbcm vbnc rp_m vss sg13_lv_nmos w=2.67u l=0.3u ; passes the replica current
-xrp_s rp_m vbcm vss vss sg13_lv_nmos w=7.35u l=1u ng=2 ; 1/14 of the sinks
+xrp_s rp_m vbcm vss vss sg13_lv_nmos w=7.46u l=1u ng=2 ; 1/14 of the sinks, 1.5% wide to lift the output common mode by about 3 mV
 
 * input pair
 xtail tail ib vdd vdd sg13_lv_pmos w=120u l=1u ng=24 ; 150 uA

@@ -620,3 +620,22 @@ CPU-seconds (64 minutes of wall time beside up to ten other simulations on 8 cor
 deck at ``xtrtol=3``, started at the same time, had not finished after its 75-minute limit (3997
 CPU-seconds), so the two settings were not compared on the same sources. mod_sine now runs at
 ``xtrtol=7``, like every other modulator deck, with a 120-minute limit.
+
+Earlier phase 1 and more OTA1 gain
+----------------------------------
+
+The changes for the two-step residual (``int1_input_memory.rst``) resize devices and add none.
+The 8-cycle deck, made as above from ``signoff sim signoff/gazrel.toml mod_dc --corner tt --at
+vin=0`` on 5e89752 and on the sources that followed, was run twice in turn, beside one other
+simulation:
+
+===================  ==========  ========  ========  ============
+deck                 iterations  accepted  rejected  time s
+===================  ==========  ========  ========  ============
+5e89752              6199        1154      394       25.4, 21.6
+earlier phase 1,     5839        1129      356       33.2, 18.8
+more OTA1 gain
+===================  ==========  ========  ========  ============
+
+The iteration counts do not depend on the load. The times do, and the second pair, run when the
+other simulation had less to do, is the one to compare.

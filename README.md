@@ -47,7 +47,7 @@ results table and model plots have not yet been made again.
 | supply current at vin = 0 (DWA core not counted) | 1.06 mA | tt only | at most 4.5 mA |
 | start-up, CMFB lines from either extreme | 4 cycles | 9 (ss_cold, ss_hot) | at most 32 cycles |
 | OTA1 hold-phase margin | 72.9 deg | 56.9 deg (ss_cold) | at least 55 deg |
-| integrator-1 residual, schematic | 0.14 % | 0.43 % (ff_cold) | at most 0.5 % |
+| integrator-1 residual, extracted, 21 two-step inputs (not met) | 0.45 % | 1.11 % (ss_cold) | at most 0.5 % |
 | comparator offset sigma, 30 samples, comparator 4 and 7 | 7.4, 6.2 mV | tt only | at most 15 mV |
 | overload recovery, OTA2 margins, clock rows | met | met | |
 
@@ -107,8 +107,11 @@ The three clock rows hold at 49, 50 and 51% clock duty, because the datasheet al
 
 Integrator 1 is drawn by `layout/int1.tcl` and has its own configuration, `signoff/int1.toml`
 (kind analog), which includes the locked `signoff/int1.limits.toml` and judges DRC, LVS and
-`int1_residual` on the extracted netlist at every corner. The layout passes DRC and LVS and meets
-`int1_residual` at every corner. `signoff/gazrel.toml` still simulates the schematic of
+`int1_residual` on the extracted netlist at every corner. The layout passes DRC and LVS, but it
+misses `int1_residual` for a two-step input that follows another step (0.45% at tt, 1.11% at
+ss_cold, 0.98% at ss_hot and 0.40% at ff_cold). Each phase 1 starts with the bottom plates at the
+last DAC levels, and the datasheet's 250 ohm and 5 pF source has not restored the pins from that
+charge when the sample is taken (`doc/notes/int1_input_memory.rst`). `signoff/gazrel.toml` still simulates the schematic of
 integrator 1 (without estimated wire loads), because on the extracted netlist `int1_loop` holds
 the output common mode 16 mV to 26 mV from vcm, beyond its 10 mV check
 (`doc/notes/int1_extracted_cm.rst`). `make build/layout/int1.merged.spice` writes the extracted
