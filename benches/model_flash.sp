@@ -91,7 +91,7 @@ cq5 q5 0 1f
 cq6 q6 0 1f
 cq7 q7 0 1f
 
-.save v(y2p) v(y2n) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(xcomp1.out_a) v(xcomp1.out_b)
+.save v(y2p) v(y2n) v(vcm) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(xcomp1.out_a) v(xcomp1.out_b)
 
 .control
 set num_threads=1
@@ -125,19 +125,35 @@ set own = "$&comp"
 let other_index = 8 - comp
 set other = "$&other_index"
 let nominal = 0.1*(comp - 4)
+* The servo holds y2's common mode with a gain of 2, so half of the offset between vbcm and the
+* cmfb line that the level needs stays as error (2.3 mV at tt). A gain of 50 took three to six
+* times the CPU time an operating point and, unclamped, found a second solution with cmfb volts
+* below ground. So each level first takes one operating point at the comparator's nominal tap and
+* moves the servo's level by the error that it read; the offset hardly changes with the level,
+* and the common mode that each bisection step reads is still checked by the bench.
 foreach index 1 2 3
   if $index eq 1
     set level = low
-    alter vshift dc = -0.01
+    let level_shift = -0.01
   end
   if $index eq 2
     set level = mid
-    alter vshift dc = 0
+    let level_shift = 0
   end
   if $index eq 3
     set level = high
-    alter vshift dc = 0.01
+    let level_shift = 0.01
   end
+  set shift_value = "$&level_shift"
+  alter vshift dc = $&level_shift
+  alter vtarget dc = $&nominal
+  op
+  let cm_offset = (v(y2p) + v(y2n))/2 - v(vcm) - ($shift_value)
+  set offset_value = "$&cm_offset"
+  destroy all
+  let corrected_shift = ($shift_value) - ($offset_value)
+  echo "comparator $own, $level common mode: common mode $offset_value V off its level at the nominal tap, servo level moved against it"
+  alter vshift dc = $&corrected_shift
   let centre = nominal
   let windows = 0
   let found = 0

@@ -126,6 +126,13 @@ thermal noise enters only the model, as an estimate from ``.noise``.
 
 .. include:: datasheet_results.rst
 
+Integrator 1 misses ``int1_residual`` for a two-step input that follows another step. Each phase 1
+starts with the sampling capacitors at the last DAC levels, and through the allowed 250 ohm and
+5 pF the input pins have not recovered from that charge when the sample is taken. The drawn
+block reads 0.45% at tt, 1.11% at ss_cold, 0.98% at ss_hot and 0.40% at ff_cold against 0.5%
+(``signoff run signoff/int1.toml`` on 2345fe4). A two-step input that follows a rest cycle stays
+within 0.4% at every corner.
+
 Supply current
 --------------
 

@@ -99,7 +99,10 @@ comparator is bisected in 7 steps over +-40 mV around its nominal tap, at y2 com
 vcm - 10 mV, vcm and vcm + 10 mV (``low``, ``mid`` and ``high``). Each step is a transient that
 stops 0.8 ns after the comparator clock edge with steps of at most 50 ps. A trip point outside the
 window moves the window by 80 mV, up to twice, so that an error beyond 40 mV is measured and not
-clipped. The bench checks that each run held y2's common mode within 2 mV of its level.
+clipped. The servo of y2's common mode has a gain of 2, so before its bisection each level takes
+one operating point at the comparator's nominal tap and moves the servo's level against the
+common-mode error that it reads. The bench checks that each run held y2's common mode within
+2 mV of its level.
 
 The three sets of trip points go to the block file, and ``threshold_error`` is the largest
 distance of any trip point from its actual tap difference over the three.
@@ -232,3 +235,17 @@ Timestep too small in a flash run at ff_cold
   run, the CI run on 7b18c89 spent 24 CPU-seconds on a comparator at ss_hot, where many steps run
   again, and signoff stopped the bench at its 8-minute limit after its last block run; the limit
   is now 15 minutes.
+
+y2 common mode off its level after the OTA2 replica change
+  After OTA2's replica sink was widened by 1.5% (commit f36a4a5), the cmfb line that holds y2 at
+  a level sits 4.5 mV above vbcm at tt, and the servo's gain of 2 left 2.28 mV of common-mode
+  error, beyond the bench's 2 mV check, so the CI run on f36a4a5 got no figure at tt and at one
+  other corner that the printed part of its log does not name. On a copy of the comparator-1
+  deck at tt a gain of 50 took 6.6 CPU-seconds for an operating point against 1.0, and
+  unclamped, found a second solution with the cmfb line volts below ground. Each level now
+  moves the servo's level by the error of one operating point at the nominal tap. The held common
+  modes are then within 0.021 mV of their levels at every corner, and the four corners gave
+  threshold_error 1.78, 1.73, 2.26 and 1.30 mV, as in the table above, and sndr_db 62.84,
+  62.99, 61.49 and 62.89 dB at tt, ss_cold, ss_hot and ff_cold
+  (``signoff sim signoff/gazrel.toml model --corner CORNER``, run ``build/s/model_CORNER`` and,
+  for tt, ``build/signoff/gazrel.sim.model``), 3.9 CPU-minutes at tt.
