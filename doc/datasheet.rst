@@ -112,9 +112,8 @@ edge of ``clk``.
 Results
 -------
 
-The model's rows, ``model_agreement`` and the DWA rows have no figure in the runs below, because the
-model bench was not yet built and the DWA benches landed after them. ``signoff/pending`` lists what
-is still open.
+The table comes from the CI run of ``.ci/run`` on a clean clone of 32762fb, and
+``signoff/pending`` lists what is still open.
 
 The table below lists every row that sign-off judges, with the worst figure of each corner.
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 95 C) and ff_cold
@@ -129,9 +128,9 @@ thermal noise enters only the model, as an estimate from ``.noise``.
 Integrator 1 misses ``int1_residual`` for a two-step input that follows another step. Each phase 1
 starts with the sampling capacitors at the last DAC levels, and through the allowed 250 ohm and
 5 pF the input pins have not recovered from that charge when the sample is taken. The drawn
-block reads 0.45% at tt, 1.11% at ss_cold, 0.98% at ss_hot and 0.40% at ff_cold against 0.5%
-(``signoff run signoff/int1.toml`` on 2345fe4). A two-step input that follows a rest cycle stays
-within 0.4% at every corner.
+block reads 0.45% at tt, 1.11% at ss_cold, 0.99% at ss_hot and 0.41% at ff_cold against 0.5%
+(the CI run on 32762fb). The six two-step inputs of that bench that follow a rest cycle stay
+within 0.5% at every corner, the worst at 0.49% (ss_cold).
 
 Supply current
 --------------

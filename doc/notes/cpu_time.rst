@@ -81,6 +81,13 @@ corner in the model bench and its fault run). The machine's speed varied by 35% 
 runs of the same deck in this session, so the two totals are not a clean comparison. Both miss
 the 200 CPU-minutes that a 2-core machine needs.
 
+The fresh-clone ``.ci/run`` on 32762fb, after the faster clock edges, the OTA1 cascodes and the
+bootstrap sizes of integrator 1 (no device added) and with the flash model bench's common-mode
+correction, ended SIGNOFF OPEN on both configurations, exit 0, and took 287.7 CPU-minutes
+(17188 s user, 76 s system) and 65.9 minutes of wall time on 8 cores, timed the same way. Its
+model bench took 223 s to 273 s of wall time a corner, one ngspice process at a time. The run
+still misses the 200 CPU-minutes that a 2-core machine needs.
+
 Solver settings of the modulator decks
 --------------------------------------
 

@@ -82,7 +82,11 @@ Where it stands
 ---------------
 
 Attempts 1 and 2 are kept. The first lowers the residual at every corner, and the second at
-every corner but the drawn ss_cold, where it moves by 0.01 percentage points. The row stays in
+every corner but the drawn ss_cold, where it moves by 0.01 percentage points. The CI run on
+32762fb, with OTA2's wider replica sink and integrator 2's own bootstrap sizes, read 0.45%,
+1.11%, 0.99% and 0.41% drawn and 0.54%, 0.42%, 0.49% and 0.90% on the schematic at tt, ss_cold,
+ss_hot and ff_cold. On the drawn block the six two-step inputs that follow a rest cycle stayed
+within 0.49% (cycle 27 at ss_cold, from -0.13 V to -0.23 V). The row stays in
 ``signoff/pending``. At ss_cold and ss_hot the drawn block still misses by a factor
 of two, about two thirds of it from the pins and the rest from OTA1's settling. Meeting
 the row needs about 2.5 ns more conduction in phase 1 than the clock leaves, with a source

@@ -28,32 +28,33 @@ Verilator.
 ## Results
 
 Every figure below comes from the schematic, simulated in ngspice, unless marked as extracted or
-as the model. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit 17b67a7 (75.0
-minutes of wall time and 345.3 CPU-minutes on 8 cores, the whole `.ci/run` counted, SIGNOFF OPEN
-on gazrel and PASS on int1). The table's figures were read from the run on b5bbac2, and the run
-on 17b67a7 gave the same model figures at tt, ss_cold and ss_hot and the ff_cold ones shown. `doc/signoff_runs.rst` still lists the figures of the run on
-830d59a, before the model bench and the new flash. `doc/datasheet.rst` is the user guide; its
-results table and model plots have not yet been made again.
+as the model. "CI" is the `signoff run` of `.ci/run` on a clean clone of commit 32762fb (65.9
+minutes of wall time and 287.7 CPU-minutes on 8 cores, the whole `.ci/run` counted, SIGNOFF OPEN
+on gazrel and on int1), and the table's figures come from it. `doc/signoff_runs.rst` still lists
+the figures of the run on 830d59a, before the model bench and the new flash. `doc/datasheet.rst`
+is the user guide; its results table and its three plots come from the same run.
 
 | figure | tt | worst corner | limit |
 |---|---|---|---|
-| SNDR, model, worst of three simulated threshold sets | 63.01 dB | 60.27 dB (ss_hot) | at least 58 dB |
-| SNDR, transistors, -3 dBFS tone, 1024 samples | 62.82 dB | tt only | at least 58 dB |
-| model band for the same record, 10th to 90th percentile | 62.44 to 65.82 dB | | |
+| SNDR, model, worst of three simulated threshold sets | 62.84 dB | 61.49 dB (ss_hot) | at least 58 dB |
+| SNDR, transistors, -3 dBFS tone, 1024 samples | 62.76 dB | tt only | at least 58 dB |
+| model band for the same record, 10th to 90th percentile | 61.80 to 64.42 dB | | |
 | flash trip points from their taps, model bench | 1.78 mV | 2.26 mV (ss_hot) | at most 5 mV |
-| mean code error at -0.2, 0 and +0.2 V | 0.20 % FS | 0.29 % FS (ss_hot) | at most 2 % FS |
-| model against transistors on the mean code | 0.20 % FS | 0.29 % FS (ss_hot) | at most 1 % FS |
+| mean code error at -0.2, 0 and +0.2 V | 0.20 % FS | 0.20 % FS (every corner) | at most 2 % FS |
+| model against transistors on the mean code | 0.20 % FS | 0.20 % FS (every corner) | at most 1 % FS |
 | in-band thermal noise, `.noise` estimate | -74.0 dBFS | -73.6 dBFS (ss_hot) | at most -70 dBFS |
-| supply current at vin = 0 (DWA core not counted) | 1.06 mA | tt only | at most 4.5 mA |
-| start-up, CMFB lines from either extreme | 4 cycles | 9 (ss_cold, ss_hot) | at most 32 cycles |
-| OTA1 hold-phase margin | 72.9 deg | 56.9 deg (ss_cold) | at least 55 deg |
+| supply current at vin = 0 (DWA core not counted) | 1.07 mA | tt only | at most 4.5 mA |
+| start-up, CMFB lines from either extreme | 5 cycles | 8 (ss_cold, ss_hot) | at most 32 cycles |
+| OTA1 hold-phase margin | 75.2 deg | 60.4 deg (ss_cold) | at least 55 deg |
 | integrator-1 residual, extracted, 21 two-step inputs (not met) | 0.45 % | 1.11 % (ss_cold) | at most 0.5 % |
 | comparator offset sigma, 30 samples, comparator 4 and 7 | 7.4, 6.2 mV | tt only | at most 15 mV |
 | overload recovery, OTA2 margins, clock rows | met | met | |
 
-mod_sine's third harmonic (-77.7 dBc) and its share of codes 0 and 7 (0.141) lie inside the
-model's band at tt (-78.9 to -70.3 dBc, 0.125 to 0.144). Every transistor row of
-`signoff/gazrel.toml` holds at the four corners in that run, and `signoff/int1.toml` passes. The
+mod_sine's third harmonic (-75.3 dBc) and its share of codes 0 and 7 (0.145) lie inside the
+model's band at tt (-81.1 to -72.3 dBc, 0.136 to 0.149). In that run every transistor row of
+`signoff/gazrel.toml` holds at the four corners except `int1_residual`, which misses at tt
+(0.54%) and ff_cold (0.90%) on the schematic of integrator 1, and `signoff/int1.toml` is open on
+the same row. The
 DWA benches give no mismatch in 4164 compared cycles, no unknown output among 330 checked bits
 after reset, and a routed block with 3.0 ns of setup slack, 0.21 ns of hold slack and no DRC
 violation. `settling_fit` still misses by 15.4 dB, the whole-modulator benches still simulate the
@@ -68,9 +69,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilato
     make test    # unit tests, layout, then signoff run on every configuration, then the open items
 
 `make typ` runs its two benches one after the other. It has not been timed as a whole: mod_dc at
-vin = 0 took 519 CPU-seconds in a run of the CPU note and mod_sine 41 minutes of one core in the
-CI run, so expect about 50 minutes (`doc/notes/cpu_time.rst`). `make test` took 75.0 minutes on 8 cores (345.3
-CPU-minutes) in the CI run on 17b67a7 (`doc/notes/cpu_time.rst`). A missing tool, kit or library stops either target with a message that
+vin = 0 took 519 CPU-seconds in a run of the CPU note and mod_sine 45 minutes of wall time in one
+ngspice process in the CI run on 32762fb, so expect about 55 minutes (`doc/notes/cpu_time.rst`). `make test` took 65.9 minutes on 8 cores (287.7
+CPU-minutes, the whole `.ci/run`) in the CI run on 32762fb (`doc/notes/cpu_time.rst`). A missing tool, kit or library stops either target with a message that
 names it. Three more targets run outside CI:
 
     make layout     # draw integrator 1 in Magic, then sign it off alone (signoff/int1.toml)
@@ -109,7 +110,7 @@ Integrator 1 is drawn by `layout/int1.tcl` and has its own configuration, `signo
 (kind analog), which includes the locked `signoff/int1.limits.toml` and judges DRC, LVS and
 `int1_residual` on the extracted netlist at every corner. The layout passes DRC and LVS, but it
 misses `int1_residual` for a two-step input that follows another step (0.45% at tt, 1.11% at
-ss_cold, 0.98% at ss_hot and 0.40% at ff_cold). Each phase 1 starts with the bottom plates at the
+ss_cold, 0.99% at ss_hot and 0.41% at ff_cold in CI). Each phase 1 starts with the bottom plates at the
 last DAC levels, and the datasheet's 250 ohm and 5 pF source has not restored the pins from that
 charge when the sample is taken (`doc/notes/int1_input_memory.rst`). `signoff/gazrel.toml` still simulates the schematic of
 integrator 1 (without estimated wire loads), because on the extracted netlist `int1_loop` holds
