@@ -47,7 +47,8 @@ Pins
    * - ``rst_n``
      - input
      - 0 to ``vdd``, low active
-     - puts every integrator plate at its common mode and clears the DWA pointer
+     - clears the DWA pointer; the DAC keeps acting while it is low, so the integrators are not
+       held at their common mode
    * - ``dout[2:0]``
      - output
      - 0 to ``vdd``
@@ -101,9 +102,10 @@ non-overlapping phases and the early phases for bottom-plate sampling from it, a
 window shrinks with the high time, so a duty cycle outside the range costs settling margin.
 
 Hold ``rst_n`` low until the supply and the references are up, and release it at least three clock
-cycles later. Both integrators' common modes settle within 32 cycles of the supply ramp. If the
-input has overloaded the loop (a code stuck at 0 or 7), assert ``rst_n`` for one cycle to restart
-it.
+cycles later. Discard the codes of the first 8 cycles after ``rst_n`` rises: in the start-up bench
+both integrators' output common modes took up to 8 cycles after the release to settle within 20 mV
+of vcm (ss_cold and ss_hot; 5 at tt and 4 at ff_cold; CI run on 32762fb). If the input has
+overloaded the loop (a code stuck at 0 or 7), assert ``rst_n`` for one cycle to restart it.
 
 ``dout`` changes after ``clk`` falls, once the comparators have decided and the DWA has registered
 their count (2.7 ns after the fall at ss_hot in the CI run on 830d59a). Sample it on the rising
@@ -135,10 +137,10 @@ within 0.5% at every corner, the worst at 0.49% (ss_cold).
 Supply current
 --------------
 
-The analog blocks draw 0.95 mA at tt with vin = 0 (``mod_dc`` in the CI run on 830d59a). The DWA
+The analog blocks draw 1.07 mA at tt with vin = 0 (``mod_dc`` in the CI run on 32762fb). The DWA
 logic draws 0.060 mA at tt from its routed netlist simulated at transistor level over 256 cycles of
 codes from a -3 dBFS sine (``make dwa_current`` on ce9911e). The whole supply current is therefore
-about 1.01 mA at tt, against the specification's limit of 4.5 mA. The two figures come from
+about 1.13 mA at tt, against the specification's limit of 4.5 mA. The two figures come from
 separate runs, because ``mod_dc`` still simulates the DWA as RTL, which draws no current.
 
 Plots

@@ -11,7 +11,7 @@ landed design after the model and the drawn integrator, and from the review of t
 that followed. Rows 48 to 56 come from a review of the preamplified flash by a reviewer given only
 the specification and the block's plan, who simulated the flash on its own, and row 57 from the
 first whole-modulator runs with it. Row 58 comes from the bench that judges every two-step input
-of integrator 1. Each row gives a case that failed on paper, how serious it
+of integrator 1, and row 59 from start-up runs read against the datasheet. Each row gives a case that failed on paper, how serious it
 is, what was changed, and the test or run that now covers it. "Pending" means the part that
 carries the fix is not built yet and the case stands in ``signoff/pending``.
 
@@ -475,3 +475,9 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - serious
      - Open after three attempts (1.11% at ss_cold).
      - ``int1_step``
+   * - 59
+     - The datasheet said that rst_n holds the integrators at their common mode, but the DAC keeps
+       acting during reset, so the first codes after release are not valid.
+     - minor
+     - Pin table corrected; the user discards the first 8 codes.
+     - ``startup``

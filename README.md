@@ -143,8 +143,9 @@ The DWA core is simulated as zero-delay RTL with estimated path delays in its br
 clk_cmp, because d_cosim loses output changes when input bits reach it apart within one analog
 step (`doc/notes/dwa_cosim_sampling.rst`). The routed netlist's slow-corner delays made the loop lose its feedback in
 the CI run on 47fc330, so they are not used yet (`doc/notes/dwa_cosim_delays.rst`). The RTL draws no supply current in `mod_dc`. Its routed
-netlist draws 0.060 mA at tt at transistor level (`make dwa_current` on ce9911e), so the whole supply current
-is about 1.01 mA. `dwa_tb` (self-checking testbench), `dwa_reset` (Icarus reset test, RTL and gate
+netlist draws 0.060 mA at tt at transistor level (`make dwa_current` on ce9911e), so with the
+1.07 mA of the analog blocks in `mod_dc` (CI run on 32762fb) the whole supply current is about
+1.13 mA. `dwa_tb` (self-checking testbench), `dwa_reset` (Icarus reset test, RTL and gate
 netlist) and `dwa_flow` (the kit's stock OpenROAD flow, slow and fast corners with a 5% derate) are
 command benches of `signoff/gazrel.toml`, and `tests/faults/dwa_wrap8.patch`, a pointer that wraps
 modulo 8, must be caught by `dwa_tb`.
