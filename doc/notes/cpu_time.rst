@@ -85,8 +85,11 @@ The fresh-clone ``.ci/run`` on 32762fb, after the faster clock edges, the OTA1 c
 bootstrap sizes of integrator 1 (no device added) and with the flash model bench's common-mode
 correction, ended SIGNOFF OPEN on both configurations, exit 0, and took 287.7 CPU-minutes
 (17188 s user, 76 s system) and 65.9 minutes of wall time on 8 cores, timed the same way. Its
-model bench took 223 s to 273 s of wall time a corner, one ngspice process at a time. The run
-still misses the 200 CPU-minutes that a 2-core machine needs.
+model bench took 223 s to 273 s of wall time a corner, one ngspice process at a time. The
+fresh-clone ``.ci/run`` on 1dec53f, with the same benches and only documents changed, gave the
+same figures, ended the same way and took 243.8 CPU-minutes (14567 s user, 63 s system) and
+59.3 minutes of wall time, so the machine's speed alone moved the total by 44 CPU-minutes. Both
+runs miss the 200 CPU-minutes that a 2-core machine needs.
 
 Solver settings of the modulator decks
 --------------------------------------
