@@ -126,26 +126,23 @@ let other_index = 8 - comp
 set other = "$&other_index"
 let nominal = 0.1*(comp - 4)
 * The servo holds y2's common mode with a gain of 2, so half of the offset between vbcm and the
-* cmfb line that the level needs stays as error (2.3 mV at tt). A gain of 50 took three to six
-* times the CPU time an operating point and, unclamped, found a second solution with cmfb volts
-* below ground. So each level first takes one operating point at the comparator's nominal tap and
-* moves the servo's level by the error that it read; the offset hardly changes with the level,
-* and the common mode that each bisection step reads is still checked by the bench.
+* cmfb line that the level needs stays as error (2.3 mV at tt). Each level therefore first takes
+* one operating point at the comparator's nominal tap and moves the servo's level against the
+* error that it reads; the bench still checks the common mode of every bisection step.
 foreach index 1 2 3
   if $index eq 1
     set level = low
-    let level_shift = -0.01
+    set shift_value = -0.01
   end
   if $index eq 2
     set level = mid
-    let level_shift = 0
+    set shift_value = 0
   end
   if $index eq 3
     set level = high
-    let level_shift = 0.01
+    set shift_value = 0.01
   end
-  set shift_value = "$&level_shift"
-  alter vshift dc = $&level_shift
+  alter vshift dc = $shift_value
   alter vtarget dc = $&nominal
   op
   let cm_offset = (v(y2p) + v(y2n))/2 - v(vcm) - ($shift_value)

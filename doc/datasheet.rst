@@ -129,10 +129,10 @@ thermal noise enters only the model, as an estimate from ``.noise``.
 
 Integrator 1 misses ``int1_residual`` for a two-step input that follows another step. Each phase 1
 starts with the sampling capacitors at the last DAC levels, and through the allowed 250 ohm and
-5 pF the input pins have not recovered from that charge when the sample is taken. The drawn
-block reads 0.45% at tt, 1.11% at ss_cold, 0.99% at ss_hot and 0.41% at ff_cold against 0.5%
-(the CI run on 32762fb). The six two-step inputs of that bench that follow a rest cycle stay
-within 0.5% at every corner, the worst at 0.49% (ss_cold).
+5 pF the input pins have not recovered from that charge when the sample is taken (the
+``int1_residual`` figures in the table above). The six two-step inputs of that bench that follow a
+rest cycle stay within 0.5% at every corner, the worst at 0.49% (ss_cold, drawn, CI run on
+32762fb).
 
 Supply current
 --------------

@@ -109,8 +109,8 @@ The three clock rows hold at 49, 50 and 51% clock duty, because the datasheet al
 Integrator 1 is drawn by `layout/int1.tcl` and has its own configuration, `signoff/int1.toml`
 (kind analog), which includes the locked `signoff/int1.limits.toml` and judges DRC, LVS and
 `int1_residual` on the extracted netlist at every corner. The layout passes DRC and LVS, but it
-misses `int1_residual` for a two-step input that follows another step (0.45% at tt, 1.11% at
-ss_cold, 0.99% at ss_hot and 0.41% at ff_cold in CI). Each phase 1 starts with the bottom plates at the
+misses `int1_residual` for a two-step input that follows another step (see the results table).
+Each phase 1 starts with the bottom plates at the
 last DAC levels, and the datasheet's 250 ohm and 5 pF source has not restored the pins from that
 charge when the sample is taken (`doc/notes/int1_input_memory.rst`). `signoff/gazrel.toml` still simulates the schematic of
 integrator 1 (without estimated wire loads), because on the extracted netlist `int1_loop` holds
