@@ -473,11 +473,11 @@ carries the fix is not built yet and the case stands in ``signoff/pending``.
      - After a two-step input the bottom plates return part of the DAC charge to the input pins,
        so the next two-step sample misses by up to 2.5%.
      - serious
-     - Open after three attempts (1.11% at ss_cold).
+     - Open after three attempts (1.11% at ss_cold, drawn, CI run on 32762fb).
      - ``int1_step``
    * - 59
      - The datasheet said that rst_n holds the integrators at their common mode, but the DAC keeps
        acting during reset, so the first codes after release are not valid.
      - minor
-     - Pin table corrected; the user discards the first 8 codes.
+     - Pin table corrected; the user discards the first 8 codes (startup, CI run on 32762fb).
      - ``startup``

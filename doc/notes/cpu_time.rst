@@ -81,15 +81,21 @@ corner in the model bench and its fault run). The machine's speed varied by 35% 
 runs of the same deck in this session, so the two totals are not a clean comparison. Both miss
 the 200 CPU-minutes that a 2-core machine needs.
 
-The fresh-clone ``.ci/run`` on 32762fb, after the faster clock edges, the OTA1 cascodes and the
-bootstrap sizes of integrator 1 (no device added) and with the flash model bench's common-mode
-correction, ended SIGNOFF OPEN on both configurations, exit 0, and took 287.7 CPU-minutes
-(17188 s user, 76 s system) and 65.9 minutes of wall time on 8 cores, timed the same way. Its
-model bench took 223 s to 273 s of wall time a corner, one ngspice process at a time. The
-fresh-clone ``.ci/run`` on 1dec53f, with the same benches and only documents changed, gave the
-same figures, ended the same way and took 243.8 CPU-minutes (14567 s user, 63 s system) and
-59.3 minutes of wall time, so the machine's speed alone moved the total by 44 CPU-minutes. Both
-runs miss the 200 CPU-minutes that a 2-core machine needs.
+The fresh-clone runs of ``.ci/run`` that followed, on 8 cores with an empty HOME and timed with
+``/usr/bin/time`` around ``.ci/run``, are listed below. 32762fb carries the faster clock edges,
+the OTA1 cascodes, integrator 1's own bootstrap sizes (no device added) and the flash model
+bench's common-mode correction. 1dec53f changed only documents, and f41f355 only documents and the
+form of that correction, and all three gave the same figures. The last run had ``../shared``
+beside the clone and ``CI=true``. The spread between the three is the machine's speed, not the
+sources. Every run misses the 200 CPU-minutes that a 2-core machine needs.
+
+=========  ========  ============  ============  ============  ==========================
+commit     CPU min   user s        system s      wall min      verdict, exit code
+=========  ========  ============  ============  ============  ==========================
+32762fb    287.7     17188         76            65.9          OPEN gazrel, OPEN int1, 0
+1dec53f    243.8     14567         63            59.3          OPEN gazrel, OPEN int1, 0
+f41f355    323.8     19345         86            74.9          OPEN gazrel, OPEN int1, 0
+=========  ========  ============  ============  ============  ==========================
 
 Solver settings of the modulator decks
 --------------------------------------

@@ -103,8 +103,9 @@ ss_hot     52.7                60.5                43.2                54.0
 ff_cold    67.9                69.2                67.4                68.9
 =========  ==================  ==================  ==================  ==================
 
-The benches give the following figures on the schematic, and the last two rows come from the
-extracted netlist of ``signoff/int1.toml``. The stiff-input residual comes from the copy of
+The benches give the following figures on the schematic ("after": the sources of commit e2ab1a0,
+which wrote the table), and the last two rows come from the extracted netlist of
+``signoff/int1.toml``. The stiff-input residual comes from the copy of
 ``int1_step`` described above, and the supply current is OTA1's mean over ten rest cycles of that
 run.
 
