@@ -58,14 +58,14 @@ because the model bench stopped at ff_cold in a flash run (see the model bench n
 logs give the CPU of two benches. The others were not timed one by one in this run.
 
 ====================================================  ====  =======
-part of the run                                        runs  CPU min
+part of the run                                       runs  CPU min
 ====================================================  ====  =======
-mod_dc transients, 3 inputs at 4 corners               12    100.6
-mod_dc gain sweeps (gain_y1, gain_y2)                  12    18.8
-model bench block runs, tt, ss_cold and ss_hot         3     10.6
-model bench at ff_cold, up to the stopped flash run    1     1.9
-the rest of ``.ci/run``                                      171.5
-whole ``.ci/run``                                            303.4
+mod_dc transients, 3 inputs at 4 corners              12    100.6
+mod_dc gain sweeps (gain_y1, gain_y2)                 12    18.8
+model bench block runs, tt, ss_cold and ss_hot        3     10.6
+model bench at ff_cold, up to the stopped flash run   1     1.9
+the rest of ``.ci/run``                                     171.5
+whole ``.ci/run``                                           303.4
 ====================================================  ====  =======
 
 Against the 248.4 CPU-minutes of the run on bd51352 (219 on quiet cores), the model bench, the
